@@ -1,0 +1,59 @@
+# ============================================================================
+# Makefile    Build, benches, tests and sign-off of PIAQ
+# ============================================================================
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CORNER  ?= tt
+BENCH   ?= frame
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+export PYTHONPATH := $(CURDIR)
+
+.PHONY: all tables sizes cosim bench frame-plot test signoff check clean
+
+all: tables cosim
+
+include mk/cosim.mk
+
+# ----------------------------------------------------------------------------
+# Sizing
+# ----------------------------------------------------------------------------
+
+tables: build/gmid/nmos_tt.csv
+
+build/gmid/nmos_tt.csv: sizing/gmid_sweep.py signoff/piaq.limits.toml
+	$(PYTHON) sizing/gmid_sweep.py --out build/gmid
+
+sizes: tables
+	@for script in sizing/size_*.py; do echo "== $$script"; $(PYTHON) $$script || exit 1; done
+
+# ----------------------------------------------------------------------------
+# Benches
+# ----------------------------------------------------------------------------
+
+bench: all
+	$(SIGNOFF) sim signoff/piaq.toml $(BENCH) --corner $(CORNER)
+
+frame-plot: all
+	$(SIGNOFF) sim signoff/piaq.toml frame --corner tt
+	$(PYTHON) doc/plot_frame.py build/signoff/piaq.sim.frame/spec/frame/tt/frame.txt doc/plots/frame_tt.png
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@status=0; for config in $(CONFIGS); do \
+	    echo "== $(SIGNOFF) run $$config"; \
+	    $(SIGNOFF) run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+check: test signoff
+
+clean:
+	rm -rf build

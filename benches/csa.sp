@@ -1,0 +1,98 @@
+PIAQ column amplifier loop gain, Tian probe at the OTA output
+* ============================================================================
+* benches/csa.sp    Column amplifier phase margin in either gain
+* ============================================================================
+
+* The loop is broken between the amplifier and its feedback network, which
+* piaq_csa.sp defines as separate subcircuits for this purpose.
+.include $ROOT/ip/piaq_csa.sp
+.include $ROOT/benches/inc/detector.sp
+.include $ROOT/benches/inc/array.sp
+
+.param gn=1
+
+* ----------------------------------------------------------------------------
+* Supplies, references and controls
+* ----------------------------------------------------------------------------
+Vdd     VDD     0       {vdd}
+Ibias   VDD     IBIAS   DC 1u
+Vref    VREFS   0       1.2
+Rref    VREFS   VREF    1k
+Vrst    VRSTS   0       2.7
+Rrst    VRSTS   VRST    1k
+Vcm     VCMS    0       1.6
+Rcm     VCMS    VCM     1k
+Vdetcom DETCOM  0       1.2
+Vgate   GATES   0       2.1
+Rgate   GATES   GATE    1k
+
+Vpd     PDS     0       0
+Rpd     PDS     PD      1k
+Vpdn    PDNS    0       {vctrl}
+Rpdn    PDNS    PD_N    1k
+Vgn     GNS     0       {gn*vctrl}
+Rgn     GNS     GN      1k
+Vgnn    GNNS    0       {(1-gn)*vctrl}
+Rgnn    GNNS    GN_N    1k
+Vcrst   CRSTS   0       0
+Rcrst   CRSTS   CRST    1k
+Vsel    SELS    0       {vctrl}
+Rsel    SELS    SEL     1k
+Vrstn   RSTNS   0       0
+Rrstn   RSTNS   RST_N   1k
+Vint    INTS    0       0
+Rint    INTS    INT     1k
+Vintn   INTNS   0       {vctrl}
+Rintn   INTNS   INT_N   1k
+
+* ----------------------------------------------------------------------------
+* Channel pieces
+* ----------------------------------------------------------------------------
+Xbias   VDD 0 IBIAS VREF PD PD_N VBN VBP VPARK                 piaq_bias
+Xarray  COL OUTBUS VBN VPARK 0                                 piaq_array
+Xdet    DET DETCOM                                             piaq_detector iph=0
+Xpix    VDD 0 DET GATE VRST COL RST_N INT INT_N SEL GN GN_N    piaq_pixel
+
+XOTA    VDD 0 COL VCM OTAOUT VBN CRST GN PD PD_N               piaq_csa_ota
+Vprobe  OTAOUT  CSAOUT  DC 0 AC 0
+Iprobe  0       CSAOUT  DC 0 AC 0
+XFB     COL CSAOUT CRST GN GN_N 0                              piaq_csa_feedback
+Xbuf    VDD 0 CSAOUT OUTBUS VBP PD PD_N                        piaq_colbuf
+
+* The bus has no DC path with the reset switch open. This resistor gives the
+* operating point one, and its zero sits below 100 kHz, far under crossover.
+* At slow_cold the operating point needs the extra iterations and the
+* starting levels, or it falls back to a transient that has not settled.
+Rdc     COL     CSAOUT  10Meg
+.option itl1=1000
+.nodeset v(col)=1.6 v(csaout)=1.6 v(otaout)=1.6 v(xfb.cf)=1.6
+
+* ----------------------------------------------------------------------------
+* Loop gain
+* ----------------------------------------------------------------------------
+.control
+set num_threads=1
+save v(otaout) v(csaout) i(vprobe)
+
+* voltage injection, then current injection
+alter vprobe acmag=1
+alter iprobe acmag=0
+ac dec 40 1k 10g
+alter vprobe acmag=0
+alter iprobe acmag=1
+ac dec 40 1k 10g
+
+* combined return ratio, positive at low frequency
+let tv = -ac1.v(otaout)/ac1.v(csaout)
+let ti = -ac2.i(vprobe)/(1+ac2.i(vprobe))
+let loop = (tv*ti-1)/(tv+ti+2)
+let loopdb = db(loop)
+let margin = 180+cph(loop)*180/pi
+meas ac crossover when loopdb=0 fall=1
+meas ac pm find margin when loopdb=0 fall=1
+let crossover_mhz = crossover/1e6
+echo "pm_deg = $&pm"
+echo "crossover_mhz = $&crossover_mhz"
+.endc
+
+.end

@@ -1,0 +1,57 @@
+frame bench: one sequenced frame of the channel
+* ============================================================================
+* benches/frame.sp    One frame of the channel run by the sequencer
+* ============================================================================
+
+.include $ROOT/ip/piaq_quad.sp
+.include $ROOT/ip/piaq_channel.sp
+.include $ROOT/benches/inc/detector.sp
+.include $ROOT/benches/inc/array.sp
+.include $ROOT/benches/inc/sequencer.sp
+
+* The sequencer starts in sleep, where every integration node is isolated and
+* has no DC path, so the operating point fails without a shunt. 10 TOhm on
+* each node draws 0.3 pA at 3 V.
+.option rshunt=1e13
+
+* ----------------------------------------------------------------------------
+* Supplies, references and bias
+* ----------------------------------------------------------------------------
+Vdd     vdd       0  {vdd}
+Vref    vref_src  0  1.2
+Rref    vref_src  vref  1k
+Vdetcom detcom    0  1.2
+Vrst    vrst_src  0  2.7
+Rrst    vrst_src  vrst  1k
+Vcm     vcm_src   0  1.6
+Rcm     vcm_src   vcm  1k
+Ibias   0  ibias  1u
+
+* ----------------------------------------------------------------------------
+* Sequencer, channel, detectors and array
+* ----------------------------------------------------------------------------
+* First frame after reset: 10 us of wake, integration of 100 clocks.
+Xseq  pd pd_n rst_n int int_n sel1 sel2 sel3 sel4 gn gn_n crst
++     piaq_sequencer_drive count=100 gain=1 tstart=1u
+Xdut  vdd 0 ibias vref vrst vcm det1 det2 det3 det4 pd pd_n rst_n int int_n
++     sel1 sel2 sel3 sel4 gn gn_n crst out col vbn vpark piaq_channel
+Xd1   det1 detcom piaq_detector iph=100n
+Xd2   det2 detcom piaq_detector iph=90n
+Xd3   det3 detcom piaq_detector iph=80n
+Xd4   det4 detcom piaq_detector iph=70n
+Xarr  col out vbn vpark 0 piaq_array
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(out) v(xdut.csaout) v(sel1) v(sel2) v(sel3) v(sel4) v(rst_n) v(int) v(pd)
++ v(det1) v(det2) v(det3) v(det4)
++ v(xdut.xquad.xpix1.x) v(xdut.xquad.xpix2.x) v(xdut.xquad.xpix3.x) v(xdut.xquad.xpix4.x)
+tran 1n 17.5u 0 5n
+wrdata frame.txt v(out) v(xdut.csaout) v(sel1) v(sel2) v(sel3) v(sel4) v(rst_n) v(int) v(pd)
++ v(det1) v(det2) v(det3) v(det4)
++ v(xdut.xquad.xpix1.x) v(xdut.xquad.xpix2.x) v(xdut.xquad.xpix3.x) v(xdut.xquad.xpix4.x)
+.endc
+
+.end

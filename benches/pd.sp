@@ -1,0 +1,84 @@
+pd bench: supply current of the channel in power-down
+* ============================================================================
+* benches/pd.sp    Power-down current of quad, column and bias tree
+* ============================================================================
+
+.include $ROOT/ip/piaq_quad.sp
+.include $ROOT/ip/piaq_channel.sp
+.include $ROOT/benches/inc/detector.sp
+.include $ROOT/benches/inc/array.sp
+
+* ----------------------------------------------------------------------------
+* Timing, s
+* ----------------------------------------------------------------------------
+.param edge    = 2n
+.param tsleep  = 5u
+.param tintend = 4u
+
+* The run starts in reset with CRST high, so the operating point finds a DC
+* path at every integration node and at the column bus. Sleep has both low.
+
+* ----------------------------------------------------------------------------
+* Supplies, references and bias
+* ----------------------------------------------------------------------------
+* VDD feeds only the channel. IBIAS and the detectors have their own sources.
+Vdd     vdd       0  {vdd}
+Vref    vref_src  0  1.2
+Rref    vref_src  vref  1k
+Vdetcom detcom    0  1.2
+Vrst    vrst_src  0  2.7
+Rrst    vrst_src  vrst  1k
+Vcm     vcm_src   0  1.6
+Rcm     vcm_src   vcm  1k
+Ibias   0  ibias  1u
+
+* ----------------------------------------------------------------------------
+* Controls: reset state, then sleep
+* ----------------------------------------------------------------------------
+Vpd     pd_src    0  PWL(0 0 {tsleep} 0 {tsleep + edge} {vctrl})
+Vpd_n   pd_n_src  0  PWL(0 {vctrl} {tsleep} {vctrl} {tsleep + edge} 0)
+Vgn     gn_src    0  {vctrl}
+Vlow    low_src   0  0
+Vhigh   high_src  0  {vctrl}
+Rpd     pd_src    pd     1k
+Rpd_n   pd_n_src  pd_n   1k
+Rrst_n  low_src   rst_n  1k
+Vint    int_src   0  PWL(0 {vctrl} {tintend} {vctrl} {tintend + edge} 0)
+Vint_n  int_n_src 0  PWL(0 0 {tintend} 0 {tintend + edge} {vctrl})
+Rint    int_src   int    1k
+Rint_n  int_n_src int_n  1k
+Rgn     gn_src    gn     1k
+Rgn_n   low_src   gn_n   1k
+Rsel1   low_src   sel1   1k
+Rsel2   low_src   sel2   1k
+Rsel3   low_src   sel3   1k
+Rsel4   low_src   sel4   1k
+Vcrst   crst_src  0  PWL(0 {vctrl} {tintend} {vctrl} {tintend + edge} 0)
+Rcrst   crst_src  crst   1k
+
+* ----------------------------------------------------------------------------
+* Channel, detectors and array
+* ----------------------------------------------------------------------------
+Xdut  vdd 0 ibias vref vrst vcm det1 det2 det3 det4 pd pd_n rst_n int int_n
++     sel1 sel2 sel3 sel4 gn gn_n crst out col vbn vpark piaq_channel
+Xd1   det1 detcom piaq_detector iph=100n
+Xd2   det2 detcom piaq_detector iph=100n
+Xd3   det3 detcom piaq_detector iph=100n
+Xd4   det4 detcom piaq_detector iph=100n
+Xarr  col out vbn vpark 0 piaq_array
+
+.control
+set num_threads=1
+save i(vdd)
+tran 10n 20u 0 50n
+
+* active in reset from 1 to 3.9 us, down from 5 us after power-down
+meas tran supply_active avg i(vdd) from=1u to=3.9u
+meas tran supply_down avg i(vdd) from=10u to=20u
+let active_ua = -supply_active * 1e6
+let down_na = -supply_down * 1e6 * 1e3
+echo "active_ua = $&active_ua"
+echo "current_na = $&down_na"
+.endc
+
+.end

@@ -1,0 +1,136 @@
+=====================
+PIAQ design failures
+=====================
+
+Each entry records a failure met while the channel was designed, with its
+cause and the fix. Figures name the bench and corner that showed them, all
+on the schematic.
+
+1 Blocks
+========
+
+1.1 Mean detector bias from the input drains
+--------------------------------------------
+
+The first sizing of the shared amplifier cascoded only the PMOS loads. The
+common branch drain then sits near VDD minus a diode drop while the pixel
+outputs sit at the injection gate level, up to 1.1 V apart at fast_hot. With
+an hv NMOS gm/gds of 600 to 1500 at L of 5 to 10 um, that difference leaves
+about 1 mV of mean detector bias, or 10 nA through the 100 kOhm shunt. The
+input devices were given NMOS cascodes biased inside the amplifier, so all
+five input drains sit at one voltage.
+
+1.2 Injection efficiency lost on the gate line
+-----------------------------------------------
+
+With an injection device of L = 2 um the inj bench gave 0.974 at fast_hot
+against an equation value of 0.9999. The injection drain falls 1 V during
+the window, the gate must climb about 4 mV to hold the current, and the
+amplifier needs about 0.2 mV of input error to charge the 0.6 pF gate line.
+The shunt turns that error into lost charge in proportion to the
+photocurrent, which the DC equation does not see. An injection device of
+L = 10 um and 0.2 pF of compensation give 0.992 to 0.995.
+
+1.3 Wake-up dip of the injection gates
+--------------------------------------
+
+The mirror gate line of the amplifier floated to VDD in sleep. At release
+the pixel branches pulled the gates down 0.5 V while the common branch
+brought the line back through the PMOS threshold, and wake-up took 2.6 to
+2.8 us. The line is now held through power-down by a series switch.
+
+1.4 Power-down current through the parked outputs
+-------------------------------------------------
+
+With the mirror gates held, the PMOS cascode bias drifted only slowly toward
+VDD, and the pixel cascodes leaked into the parked outputs and VPARK: 27 nA
+at fast_hot, 5 us after power-down. PMOS switches in the output paths, off in
+power-down, bring the quad to 3.7 nA.
+
+1.5 Bias tree tie resistor
+--------------------------
+
+An rppd resistor between the IBIAS pin and the VBN line made the operating
+point of the tree fail at tt and slow_cold (VBN at -3e17 V, vmax warnings
+from the resistor model), while it converged at fast_hot. The resistor was
+replaced by an always-on NMOS, which ties the two nets with no such trouble.
+
+1.6 Power-down current from a rising VBP line
+---------------------------------------------
+
+Once the pd bench started from a true operating point, it read 25.1 nA at
+fast_hot, still falling: 29.5 nA at 5 to 10 us after power-down and 10.8 nA
+at 45 to 55 us. The VBP leg was cut and the line rose toward VDD on
+subthreshold current, charging its own capacitance and, through the
+buffer's weakly-on current source, the 2 pF output bus (14.1 nA of the
+total). A PMOS series switch now holds the VBP line through power-down, so
+the current sources stop at once: 10.1 nA at fast_hot.
+
+1.7 Low-gain range of the column
+--------------------------------
+
+The lin bench at slow_cold gave a low-gain range of 1.19 V against 1.2 V.
+The low-gain feedback capacitance was 0.238 pF plus 0.952 pF, 1.19 pF against
+the pixel's 1.0 pF, a transfer of only 0.84. A 1.2 V output then needs 1.43 V
+of pixel swing, which takes the integration node below 1.5 V, where the
+injection transistor leaves saturation. The plan's 0.952 pF is the low-gain
+total (four times 0.238 pF), so the switched capacitor is 0.714 pF and both
+gains transfer 1.05.
+
+2 Benches
+=========
+
+2.1 Operating point in the sleep state
+--------------------------------------
+
+The frame bench starts in sleep, where every integration node is isolated
+and, in low gain, the column amplifier's input and switched feedback node
+float as well. The operating point failed and ngspice fell back to a
+transient start with every injection gate near 0 V. The 3 nA park keeper
+cannot charge the gates before the first start, so the loop crept up on a
+10 mV error and pixels 2 to 4 barely integrated (frame at tt). A 10 TOhm
+node shunt fixed the analog operating point but not the one with XSPICE
+elements present. The frame bench keeps the shunt and sets more operating
+point iterations (itl1 of 500).
+
+2.2 Zero-length integration at the dark point
+---------------------------------------------
+
+With no integration clock, INT falls in the instant RST_N rises, and the
+reset switch's charge splits between the drain node and the integration node
+differently from every other point. The dark point read 4 mV low and set an
+INL of 3.4 mV at high gain, slow_cold. The sweep now starts at one clock of
+integration, as the sequencer never integrates for none.
+
+2.3 Reset pulse over the select window
+--------------------------------------
+
+The first lin bench held CRST high for eight clocks before the reset-level
+read, so it overlapped SEL and the charge went through the reset switch. The
+dark output read -1.23 V. The pulse is four clocks, with one clock before SEL.
+
+2.4 Silent transient operating point in the quad benches
+--------------------------------------------------------
+
+The gain capacitor node floated in high gain, gmin and source stepping
+failed, and ngspice fell back to a transient operating point without an
+error: the amp bench showed DET at 1.19 V with the loop open, and the loop
+bench a loop gain of -23 dB at slow_cold, 10 nA. The gain capacitor is now
+parked on VRST in high gain, every quad bench runs gmin stepping from the
+start (noopiter), and each prints no figure unless DET is held.
+
+2.5 Power-down benches started from a transient operating point
+---------------------------------------------------------------
+
+The wake and pd benches first started in the wake state, with INT and CRST
+low, so the integration nodes and the column bus had no DC path and ngspice
+fell back to a transient operating point without an error. Both benches now
+start in reset with CRST high and release CRST before sleep, as the
+sequencer does.
+
+2.6 Noise bench operating point
+-------------------------------
+
+The hold state isolates the integration nodes, and the operating point of the
+noise bench failed with a 10 TOhm shunt. A 1 TOhm shunt converges, and its
+noise current of 0.13 fA/rtHz is far below the injection current's.

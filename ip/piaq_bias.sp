@@ -1,0 +1,40 @@
+* ============================================================================
+* ip/piaq_bias.sp    Switched mirror bias tree with park level
+* ============================================================================
+
+.subckt piaq_bias VDD VSS IBIAS VREF PD PD_N VBN VBP VPARK
+
+* ----------------------------------------------------------------------------
+* Master, never switched
+* ----------------------------------------------------------------------------
+* An rppd tie failed to converge at the operating point, so an NMOS ties them.
+XMN0 IBIAS IBIAS VSS VSS sg13_hv_nmos w=2.5u l=2u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u  $ gm/ID 12 at 1 uA; bench current keeps it alive
+XMT0 IBIAS VDD VBN VSS sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u        $ always-on tie, keeps pin and line apart
+
+* ----------------------------------------------------------------------------
+* VBP leg, cut in power-down
+* ----------------------------------------------------------------------------
+* The line is held on its capacitance in power-down, not let rise to VDD, so
+* the column's current sources stop at once and wake from their bias.
+XMN1 vbpd VBN nvbp VSS sg13_hv_nmos w=12.5u l=2u ng=1 ad=4.25p as=4.25p pd=25.7u ps=25.7u   $ 5 uA, master x5
+XMS1 nvbp PD_N VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1 ad=3.4p as=3.4p pd=20.7u ps=20.7u    $ power-down switch, 2 mV drop at 5 uA
+XMP1 vbpd vbpd VDD VDD sg13_hv_pmos w=15u l=2u ng=1 ad=5.1p as=5.1p pd=30.7u ps=30.7u      $ gm/ID 8: VSG 0.2 V above a weak cascode
+XMH1 vbpd PD VBP VDD sg13_hv_pmos w=2u l=0.6u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u     $ holds the line through power-down
+XMD1 VDD VBP VDD VDD sg13_hv_pmos w=10u l=20u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u  $ 0.5 pF against the bus kick; more slows recovery
+
+* ----------------------------------------------------------------------------
+* Park level, never switched
+* ----------------------------------------------------------------------------
+* The keep-alive and replica legs draw about 6 nA from VDD in power-down.
+XMK0 nkeep VBN nk1 VSS sg13_hv_nmos w=0.5u l=20u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u    $ stack of 7 is W/L 1/280: about 3 nA
+XMK1 nk1 VBN nk2 VSS sg13_hv_nmos w=0.5u l=20u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u      $ keep-alive stack
+XMK2 nk2 VBN nk3 VSS sg13_hv_nmos w=0.5u l=20u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u      $ keep-alive stack
+XMK3 nk3 VBN nk4 VSS sg13_hv_nmos w=0.5u l=20u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u      $ keep-alive stack
+XMK4 nk4 VBN nk5 VSS sg13_hv_nmos w=0.5u l=20u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u      $ keep-alive stack
+XMK5 nk5 VBN nk6 VSS sg13_hv_nmos w=0.5u l=20u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u      $ keep-alive stack
+XMK6 nk6 VBN VSS VSS sg13_hv_nmos w=0.5u l=20u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u      $ keep-alive stack
+XMP2 nkeep nkeep VDD VDD sg13_hv_pmos w=0.5u l=20u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ keep-alive diode
+XMP3 VPARK nkeep VDD VDD sg13_hv_pmos w=0.5u l=20u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ 1:1 copy into the replica
+XMR  VPARK VPARK VREF VSS sg13_hv_nmos w=0.5u l=80u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   $ trimmed from 90u: W=2u L=10u at VPARK carries 95 to 104 nA
+
+.ends piaq_bias
