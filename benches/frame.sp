@@ -10,9 +10,9 @@ frame bench: one sequenced frame of the channel
 .include $ROOT/benches/inc/sequencer.sp
 
 * The sequencer starts in sleep, where every integration node is isolated and
-* has no DC path, so the operating point fails without a shunt. 10 TOhm on
-* each node draws 0.3 pA at 3 V.
-.option rshunt=1e13
+* has no DC path. The operating point then falls back to ngspice's transient
+* start, with the injection gates near 0 V as at power-up, and the 10 us wake
+* of the first frame brings the loop up from there.
 
 * ----------------------------------------------------------------------------
 * Supplies, references and bias

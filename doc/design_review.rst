@@ -5,12 +5,12 @@ PIAQ design review record
 1 Scope
 =======
 
-The plan of the channel was reviewed before design work, against the
-specification alone, by working concrete cases through it by hand: headroom,
-range, stability and start-up at the worst corner with real loads, the
-sequencer's state sequence and the CPU time of the longest run. Each finding
-below was shown with a failing case and the plan was changed. Findings PR1 and
-PR2 came up while the first-cut blocks were sized and change the architecture,
+The findings below come from working concrete cases through the plan of the
+channel by hand, against the specification alone, before design work:
+headroom, range, stability and start-up at the worst corner with real loads,
+the sequencer's state sequence and the CPU time of the longest run. Each was
+shown with a failing case, and the plan was changed. Findings PR1 and PR2
+came up while the first-cut blocks were sized and change the architecture,
 so they are recorded here in the same form.
 
 2 Findings

@@ -36,7 +36,7 @@ L = 10 um and 0.2 pF of compensation give 0.992 to 0.995.
 
 The mirror gate line of the amplifier floated to VDD in sleep. At release
 the pixel branches pulled the gates down 0.5 V while the common branch
-brought the line back through the PMOS threshold, and wake-up took 2.6 to
+brought the line back through the PMOS threshold, and wake-up took up to
 2.8 us. The line is now held through power-down by a series switch.
 
 1.4 Power-down current through the parked outputs
@@ -77,6 +77,38 @@ injection transistor leaves saturation. The plan's 0.952 pF is the low-gain
 total (four times 0.238 pF), so the switched capacitor is 0.714 pF and both
 gains transfer 1.05.
 
+1.8 Column amplifier ringing in reset
+------------------------------------
+
+Reset closes unity feedback onto the 1.44 pF bus, and with the high-gain
+compensation that loop had about 4 degrees of margin. The output rang and
+jumped 0.4 V when CRST fell. A reset Miller capacitor of 0.49 pF, switched
+in by CRST, and a 35 uA second stage give 57 to 68 degrees in reset. Its
+free plate is kept at VCM by a 1 MOhm keeper. A floating plate made the
+operating point fail at slow_cold in low gain, and shorting the plate gave
+an overshoot of 0.4 V when CRST rose.
+
+1.9 Settling tail from the bias lines
+-------------------------------------
+
+With select windows long enough to see the final value, the settle bench
+gave 200 to 250 ns against the 125 ns stretch limit. The output overshoots
+by about 2 mV and recovers with a time constant near 100 ns, as the output
+bus swing couples into VBP through the buffer's current source and the
+second-stage sink couples into VBN. A 0.5 pF decoupling capacitor on VBP
+brings tt and fast_hot to 99 to 126 ns. A larger one slows the line's
+recovery and is worse. slow_cold stays at 245 ns, and the row is open.
+
+1.10 INL at the dark end in high gain
+-------------------------------------
+
+At slow_cold in high gain the lin bench gives an INL of 2.62 mV and a range
+of 1.04 V. The deviation from the endpoint line peaks at 2.4 mV between 0.5
+and 1 us of integration and falls off beyond. The loop's transient after
+the reset switch opens lasts about 0.5 us, so every point but the one-clock
+dark point carries its charge. The first-cut quad (injection device of
+L = 2 um, 0.6 pF of compensation) gave 1.75 mV and 1.42 V. The row is open.
+
 2 Benches
 =========
 
@@ -85,15 +117,27 @@ gains transfer 1.05.
 
 The frame bench starts in sleep, where every integration node is isolated
 and, in low gain, the column amplifier's input and switched feedback node
-float as well. The operating point failed and ngspice fell back to a
+float as well. The operating point fails and ngspice falls back to a
 transient start with every injection gate near 0 V. The 3 nA park keeper
-cannot charge the gates before the first start, so the loop crept up on a
-10 mV error and pixels 2 to 4 barely integrated (frame at tt). A 10 TOhm
-node shunt fixed the analog operating point but not the one with XSPICE
-elements present. The frame bench keeps the shunt and sets more operating
-point iterations (itl1 of 500).
+cannot charge the gates before the first start. With the first-cut column
+amplifier the loop crept up on a 10 mV error and pixels 2 to 4 barely
+integrated (frame at tt). A node shunt fixed the analog operating point but
+not the one with XSPICE elements present. The cold start is kept as the
+power-up case that the 10 us first wake exists for, and the frame rows are
+met from it at every corner.
 
-2.2 Zero-length integration at the dark point
+2.2 Column amplifier railed before the first read
+-------------------------------------------------
+
+With CRST low from wake to the first read and every select switch open, the
+column amplifier's input is a floating bus, and the amplifier integrated its
+own offset to the 3.3 V rail. The first 100 ns reset could not bring it back
+and settle before SEL, so pixel 1 read 0.70 V against 2.11 V (frame at tt).
+The sequencer now holds CRST high whenever the channel is awake and no charge
+is being transferred, and low in sleep, where a closed reset switch drew
+348 nA in the pd bench.
+
+2.3 Zero-length integration at the dark point
 ---------------------------------------------
 
 With no integration clock, INT falls in the instant RST_N rises, and the
@@ -102,14 +146,14 @@ differently from every other point. The dark point read 4 mV low and set an
 INL of 3.4 mV at high gain, slow_cold. The sweep now starts at one clock of
 integration, as the sequencer never integrates for none.
 
-2.3 Reset pulse over the select window
+2.4 Reset pulse over the select window
 --------------------------------------
 
 The first lin bench held CRST high for eight clocks before the reset-level
 read, so it overlapped SEL and the charge went through the reset switch. The
 dark output read -1.23 V. The pulse is four clocks, with one clock before SEL.
 
-2.4 Silent transient operating point in the quad benches
+2.5 Silent transient operating point in the quad benches
 --------------------------------------------------------
 
 The gain capacitor node floated in high gain, gmin and source stepping
@@ -119,7 +163,7 @@ bench a loop gain of -23 dB at slow_cold, 10 nA. The gain capacitor is now
 parked on VRST in high gain, every quad bench runs gmin stepping from the
 start (noopiter), and each prints no figure unless DET is held.
 
-2.5 Power-down benches started from a transient operating point
+2.6 Power-down benches started from a transient operating point
 ---------------------------------------------------------------
 
 The wake and pd benches first started in the wake state, with INT and CRST
@@ -128,7 +172,15 @@ fell back to a transient operating point without an error. Both benches now
 start in reset with CRST high and release CRST before sleep, as the
 sequencer does.
 
-2.6 Noise bench operating point
+2.7 Column bench operating point
+--------------------------------
+
+With three low-gain feedback units instead of four, the csa bench's
+operating point failed at slow_cold in high gain, and the loop gain came
+from a transient start. A nodeset on the switched feedback node joins those
+on the bus and the outputs, and every corner converges.
+
+2.8 Noise bench operating point
 -------------------------------
 
 The hold state isolates the integration nodes, and the operating point of the
