@@ -40,7 +40,36 @@ The quad takes VPARK and no VBP: it biases its own cascodes, so no column-long V
 
 ## 2 Results
 
-RESULTS_TABLE
+The table gives every row of the specification with its limit, the worst figure over the corners and samples that the row runs, where that figure was found, the netlist it came from and the run that made it. All figures are from the schematic (no block is drawn yet). Rows not met stand in signoff/pending with their reasons, and stretch rows gate nothing. The table is written by doc/results_table.py from the run's spec table. The awake channel draws 89.6 uA from VDD at fast_hot in the reset state (pd bench, same run, schematic), which no row bounds.
+
+| Row | Limit | Worst | Corner | Netlist | Status | Run |
+|---|---|---|---|---|---|---|
+| Injection efficiency, 100 nA, high gain | at least 0.97  | 0.99224 | fast_hot | schematic | met | CI run of commit b059357 |
+| Detector-bias spread before trim, sigma | at most 4 mV | 2.1807 mV | tt, sigma of 30 samples | schematic | met | CI run of commit b059357 |
+| Wake-up to 1 mV of final detector bias, 100 nA | at most 3 us | 1.2098 us | fast_hot | schematic | met | CI run of commit b059357 |
+| Linear output range, both gains | at least 1.2 V | 1.0418 V | slow_cold gn=1 | schematic | missed | CI run of commit b059357 |
+| INL over the linear range, both gains | at most 2.4 mV | 2.6168 mV | slow_cold gn=1 | schematic | missed | CI run of commit b059357 |
+| Active quad power, detector and bench currents excluded | at most 17 uW | 11.008 uW | tt | schematic | met | CI run of commit b059357 |
+| Power-down current of quad and column | at most 20 nA | 10.278 nA | fast_hot | schematic | met | CI run of commit b059357 |
+| Integrated output, model against transistors | at most 1 % | not measured | - | none | not measured | CI run of commit b059357 |
+| Shared amplifier DC gain | at least 46 dB | 91.231 dB | slow_cold | schematic | met | CI run of commit b059357 |
+| Injection loop phase margin, 10 nA and 100 nA | at least 45 deg | 70.155 deg | slow_cold iph=1e-07 | schematic | met | CI run of commit b059357 |
+| Column amplifier phase margin, both gains | at least 45 deg | 75.115 deg | fast_hot gn=1 | schematic | met | CI run of commit b059357 |
+| Sequenced frame, output scaled to 100 nA, high gain | at least 0.95, at most 1.05 V | 1.0279 V | tt | schematic | met | CI run of commit b059357 |
+| Sequenced frame over corners, output scaled to 100 nA | at least 0.85, at most 1.15 V | 1.1395 V | fast_hot | schematic | met | CI run of commit b059357 |
+| Self-checking sequencer bench, failed checks | at most 0  | not measured | - | none | not measured | CI run of commit b059357 |
+| Outputs unknown after reset in Icarus | at most 0  | not measured | - | none | not measured | CI run of commit b059357 |
+| Sequencer setup slack, slow corner | at least 0 ns | not measured | - | none | not measured | CI run of commit b059357 |
+| Sequencer hold slack, fast corner | at least 0 ns | not measured | - | none | not measured | CI run of commit b059357 |
+| Sequencer routing violations | at most 0  | not measured | - | none | not measured | CI run of commit b059357 |
+| Readout noise, estimate from .noise and kT/C | at most 300 uV | 3915.8 uV | fast_hot | schematic | missed (stretch) | CI run of commit b059357 |
+| Column settling to 1 mV, both gains | at most 125 ns | 244.83 ns | slow_cold gn=1 | schematic | missed (stretch) | CI run of commit b059357 |
+
+The frame of that run at tt is below (schematic): the loop comes up from power-up in the 10 us first wake, holds every detector within 0.8 mV of VREF through integration (0.07 mV after the first 0.5 us), and the four pixels (100, 90, 80 and 70 nA) read 1.022 to 1.028 V when scaled to 100 nA.
+
+![Frame at tt](doc/plots/frame_tt.png)
+
+CI (`.ci/run` on a clean clone with an empty HOME) took 156 s of wall time on 8 cores for commit b059357, of which the sign-off run took 133 s.
 
 ## 3 Setting up
 
