@@ -10,6 +10,7 @@ from pathlib import Path
 
 import pytest
 
+from piaq.measure import value_at
 from piaq.waveform import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -132,20 +133,6 @@ def crossings(time, values, threshold):
     return found
 
 
-def sample(time, values, moment):
-    low, high = 0, len(time) - 1
-    while high - low > 1:
-        middle = (low + high) // 2
-        if time[middle] <= moment:
-            low = middle
-        else:
-            high = middle
-    span = time[high] - time[low]
-    if span <= 0:
-        return values[low]
-    return values[low] + (values[high] - values[low]) * (moment - time[low]) / span
-
-
 def first_edge(edges, rising, after):
     found = [moment for moment, up in edges if up == rising and moment > after]
     assert found, f"no {'rising' if rising else 'falling'} edge after {after:g} s"
@@ -224,7 +211,7 @@ def simulated(request, cosim, tmp_path_factory):
     clock = [moment for moment, up in crossings(time, wave["v(xseq.clk)"], 0.5) if up]
     assert len(clock) > 100, "the clock did not run"
     edges = [moment for moment in clock if moment + CLOCK / 2 < time[-1]]
-    samples = {name: [sample(time, values, edge + CLOCK / 2) for edge in edges]
+    samples = {name: [value_at(time, values, edge + CLOCK / 2) for edge in edges]
                for name, values in signals.items()}
     return case, time, signals, clock, edges, samples
 
