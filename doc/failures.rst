@@ -109,6 +109,33 @@ the reset switch opens lasts about 0.5 us, so every point but the one-clock
 dark point carries its charge. The first-cut quad (injection device of
 L = 2 um, 0.6 pF of compensation) gave 1.75 mV and 1.42 V. The row is open.
 
+1.11 Gain switch oxide in power-down
+-----------------------------------
+
+In power-down the first-stage output of the column amplifier floated up on
+leakage toward VDD, and the low-gain PMOS switch, whose gate sits at 0 V,
+came within 30 mV of its 3.3 V oxide limit at fast_hot. A switch on PD parks
+that node at VCM. Holding the amplifier output at VCM instead drew several
+uA, and holding the output bus drew the buffer source's current.
+
+1.12 Reset keeper and reset switch of the column amplifier
+----------------------------------------------------------
+
+A keeper of 250 kOhm on the reset Miller capacitor loaded the first-stage
+output and added 10 to 15 ns to select settling, so it is about 1 MOhm. A
+reset switch from the bus to VCM kicked the first-stage output to VDD
+through the Miller capacitor when the output jumped, and the low feedback
+factor recovered slowly, so it was dropped.
+
+1.13 Sequencer outputs at the operating point
+---------------------------------------------
+
+d_cosim starts every output at zero, so PD, INT_N and GN_N began at 0 V,
+the active levels of a channel that should sleep. The wrapper sends these
+three inverted, and XSPICE inverters restore them. Swapping the dac_bridge
+levels instead (out_low above out_high) switched in about 2 ps and ignored
+the 2 ns edges.
+
 2 Benches
 =========
 
@@ -180,7 +207,23 @@ operating point failed at slow_cold in high gain, and the loop gain came
 from a transient start. A nodeset on the switched feedback node joins those
 on the bus and the outputs, and every corner converges.
 
-2.8 Noise bench operating point
+2.8 Settling windows too short to measure
+-----------------------------------------
+
+The settle bench first used the sequencer's slot, one clock after CRST and
+five clocks of SEL. Two of six cases left the output still moving at the end
+of the window, so no settling time could be given, and the others took the
+final value from a waveform still drifting by 2 mV. The recorded slot now
+has 200 ns after CRST and 400 ns of SEL, and the figure became 99 to 245 ns.
+
+2.9 Control variables named after ngspice commands
+--------------------------------------------------
+
+The lin bench's control loop named its vectors step and stop, which are
+ngspice commands, and every run stopped with an invalid TSTOP. They are
+step_length and run_end.
+
+2.10 Noise bench operating point
 -------------------------------
 
 The hold state isolates the integration nodes, and the operating point of the
