@@ -2,7 +2,8 @@
 # Makefile    Build, benches, tests and sign-off of PIAQ
 # ============================================================================
 
-PYTHON  ?= python3
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python
 SIGNOFF ?= signoff
 CORNER  ?= tt
 BENCH   ?= frame
@@ -10,11 +11,24 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all tables sizes cosim bench frame-plot test signoff check clean
+.PHONY: all venv tables sizes cosim bench frame-plot test signoff check clean
 
-all: tables cosim
+all: venv tables cosim
 
 include mk/cosim.mk
+
+# ----------------------------------------------------------------------------
+# Python environment
+# ----------------------------------------------------------------------------
+# Every Python step runs in this environment, so a fresh clone needs nothing
+# beyond a Python 3.11 with venv.
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # ----------------------------------------------------------------------------
 # Sizing
@@ -22,7 +36,7 @@ include mk/cosim.mk
 
 tables: build/gmid/nmos_tt.csv
 
-build/gmid/nmos_tt.csv: sizing/gmid_sweep.py signoff/piaq.limits.toml
+build/gmid/nmos_tt.csv: sizing/gmid_sweep.py signoff/piaq.limits.toml | venv
 	$(PYTHON) sizing/gmid_sweep.py --out build/gmid
 
 sizes: tables
