@@ -49,7 +49,7 @@ Rintn   INTNS   INT_N   1k
 * Channel pieces
 * ----------------------------------------------------------------------------
 Xbias   VDD 0 IBIAS VREF PD PD_N VBN VBP VPARK                 piaq_bias
-Xarray  COL OUTBUS VBN VPARK 0                                 piaq_array
+Xarray  VDD 0 COL OUTBUS VBN VPARK PD PD_N VREF                 piaq_array
 Xdet    DET DETCOM                                             piaq_detector iph=0
 Xpix    VDD 0 DET GATE VRST COL RST_N INT INT_N SEL GN GN_N    piaq_pixel
 

@@ -29,7 +29,7 @@ VDETCOM DETCOM  0       1.2
 IBIAS   0       IBIAS   1u
 XBIAS   VDD VSS IBIAS VREF PD PD_N VBN VBP VPARK piaq_bias
 * no output bus in a quad bench
-Xarray  COL VSS VBN VPARK VSS piaq_array
+Xarray  VDD VSS COL VSS VBN VPARK PD PD_N VREF piaq_array
 
 * ----------------------------------------------------------------------------
 * Controls

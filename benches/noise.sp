@@ -75,7 +75,7 @@ Xcsa    vdd 0 col csaout vcm crst gn gn_n vbn vbp pd pd_n piaq_csa
 Xbuf    vdd 0 csaout out vbp pd pd_n piaq_colbuf
 Cpixel  col 0 {cint}
 Rdc     col csaout 1e12 noisy=0
-Xarr    col out vbn vpark 0 piaq_array
+Xarr    vdd 0 col out vbn vpark pd pd_n vref piaq_array
 
 * temperature for kT/C
 Btemp   kelvin 0 V = temper + 273.15

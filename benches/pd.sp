@@ -65,7 +65,7 @@ Xd1   det1 detcom piaq_detector iph=100n
 Xd2   det2 detcom piaq_detector iph=100n
 Xd3   det3 detcom piaq_detector iph=100n
 Xd4   det4 detcom piaq_detector iph=100n
-Xarr  col out vbn vpark 0 piaq_array
+Xarr  vdd 0 col out vbn vpark pd pd_n vref piaq_array
 
 .control
 set num_threads=1

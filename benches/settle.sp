@@ -57,7 +57,7 @@ Rsel    SELS    SEL     1k
 * The pixel's integration node is charged to VRST through INT and then held
 * with INT low, so the detector side takes no part in the read.
 Xbias   VDD 0 IBIAS VREF PD PD_N VBN VBP VPARK                 piaq_bias
-Xarray  COL out VBN VPARK 0                                    piaq_array
+Xarray  VDD 0 COL out VBN VPARK PD PD_N VREF                    piaq_array
 Xdet    DET DETCOM                                             piaq_detector iph=0
 Xpix    VDD 0 DET GATE VRST COL RST_N INT INT_N SEL GN GN_N    piaq_pixel
 Xcsa    VDD 0 COL CSAOUT VCM CRST GN GN_N VBN VBP PD PD_N      piaq_csa

@@ -1,5 +1,5 @@
 * ============================================================================
-* benches/inc/array.sp    Array around one channel, as capacitors
+* benches/inc/array.sp    Array around one channel
 * ============================================================================
 
 * Column bus: 71 other quads of 4 select-switch junctions each, plus
@@ -7,7 +7,7 @@
 * Output bus: the column multiplexer and its wire.
 * VBN: the tail and bias gates of the other 71 quads plus the column wire.
 * VPARK: 284 park-switch junctions plus the column wire.
-.subckt piaq_array COL OUTBUS VBN VPARK VSS
+.subckt piaq_array VDD VSS COL OUTBUS VBN VPARK PD PD_N VREF
 Ccol    COL     VSS  1.2p
 Cout    OUTBUS  VSS  2p
 Cvbn    VBN     VSS  2.5p
