@@ -1,6 +1,6 @@
-PIAQ loop: injection loop phase margin by Tian probe in pixel 1's gate line
+PIAQ loop: injection loop phase margin by Tian probes in the four gate lines
 * ============================================================================
-* benches/loop.sp    Injection loop phase margin, Tian probe
+* benches/loop.sp    Injection loop phase margin, Tian probes
 * ============================================================================
 
 .include $ROOT/benches/inc/detector.sp
@@ -53,7 +53,7 @@ RSEL4   SELS    SEL4    1k
 * ----------------------------------------------------------------------------
 * Amplifier, pixels and wire loads as in piaq_quad
 * ----------------------------------------------------------------------------
-XAMP    VDD VSS VREF DET1 DET2 DET3 DET4 OUT1 GATE2 GATE3 GATE4 VBN VPARK PD PD_N
+XAMP    VDD VSS VREF DET1 DET2 DET3 DET4 OUT1 OUT2 OUT3 OUT4 VBN VPARK PD PD_N
 + piaq_amp5
 
 XPIX1   VDD VSS DET1 GATE1 VRST COL RST_N INT INT_N SEL1 GN GN_N piaq_pixel
@@ -77,10 +77,16 @@ Xdet3   DET3 DETCOM piaq_detector iph={iph}
 Xdet4   DET4 DETCOM piaq_detector iph={iph}
 
 * ----------------------------------------------------------------------------
-* Tian probe between amplifier output 1 and gate line 1
+* Tian probes between each amplifier output and its gate line
 * ----------------------------------------------------------------------------
-VPROBE  OUT1    GATE1   DC 0 AC 0
-IPROBE  0       OUT1    DC 0 AC 0
+VPROBE1 OUT1    GATE1   DC 0 AC 0
+VPROBE2 OUT2    GATE2   DC 0 AC 0
+VPROBE3 OUT3    GATE3   DC 0 AC 0
+VPROBE4 OUT4    GATE4   DC 0 AC 0
+IPROBE1 0       OUT1    DC 0 AC 0
+IPROBE2 0       OUT2    DC 0 AC 0
+IPROBE3 0       OUT3    DC 0 AC 0
+IPROBE4 0       OUT4    DC 0 AC 0
 
 * Plain Newton from the initial guess fails on the closed loop at some
 * corners and currents, and the fallback transient op leaves the loop open.
@@ -89,31 +95,57 @@ IPROBE  0       OUT1    DC 0 AC 0
 
 .control
 set num_threads=1
-save v(OUT1) v(DET1) vprobe#branch
+save v(OUT1) v(DET1) vprobe1#branch
 
 * the loop must hold the detector, or the operating point is not the loop's
 op
 let det_error = abs(v(DET1) - 1.2)
 set det_error = "$&det_error"
 
-* voltage injection, then current injection
-alter @vprobe[acmag] = 1
-alter @iprobe[acmag] = 0
+* Pixel 1 alone (ac1, ac2), then all four lines driven together (ac3, ac4),
+* the common mode of uniform light and wake-up. Each pair is a voltage
+* injection followed by a current injection.
+alter @vprobe1[acmag] = 1
 ac dec 40 10 100meg
-alter @vprobe[acmag] = 0
-alter @iprobe[acmag] = 1
+alter @vprobe1[acmag] = 0
+alter @iprobe1[acmag] = 1
+ac dec 40 10 100meg
+alter @iprobe1[acmag] = 0
+
+alter @vprobe1[acmag] = 1
+alter @vprobe2[acmag] = 1
+alter @vprobe3[acmag] = 1
+alter @vprobe4[acmag] = 1
+ac dec 40 10 100meg
+alter @vprobe1[acmag] = 0
+alter @vprobe2[acmag] = 0
+alter @vprobe3[acmag] = 0
+alter @vprobe4[acmag] = 0
+alter @iprobe1[acmag] = 1
+alter @iprobe2[acmag] = 1
+alter @iprobe3[acmag] = 1
+alter @iprobe4[acmag] = 1
 ac dec 40 10 100meg
 
-* Tian's return ratio from the two runs, with the probe's plus side on the
-* amplifier output and the current injected there
-let loop_gain = -1/(1-1/(2*(ac1.vprobe#branch*v(OUT1) - ac1.v(OUT1)*vprobe#branch) + ac1.v(OUT1) + vprobe#branch))
-let loop_db = db(loop_gain)
-let loop_phase = 180/pi*cph(loop_gain)
+* Tian's return ratio from each pair, read on line 1, with the probe's plus
+* side on the amplifier output and the current injected there
+let single = -1/(1-1/(2*(ac1.vprobe1#branch*ac2.v(OUT1) - ac1.v(OUT1)*ac2.vprobe1#branch) + ac1.v(OUT1) + ac2.vprobe1#branch))
+let common = -1/(1-1/(2*(ac3.vprobe1#branch*ac4.v(OUT1) - ac3.v(OUT1)*ac4.vprobe1#branch) + ac3.v(OUT1) + ac4.vprobe1#branch))
+let single_db = db(single)
+let single_phase = 180/pi*cph(single)
+let common_db = db(common)
+let common_phase = 180/pi*cph(common)
 if $det_error < 5e-3
-  meas ac dc_loop_db find loop_db at=10
-  meas ac crossover_hz when loop_db=0 fall=1
-  meas ac phase_at_crossover find loop_phase when loop_db=0 fall=1
-  let pm = 180 + phase_at_crossover
+  meas ac dc_loop_db find single_db at=10
+  meas ac crossover_hz when single_db=0 fall=1
+  meas ac phase_single find single_phase when single_db=0 fall=1
+  meas ac common_crossover_hz when common_db=0 fall=1
+  meas ac phase_common find common_phase when common_db=0 fall=1
+  let pm_single = 180 + phase_single
+  let pm_common = 180 + phase_common
+  let pm = (pm_single + pm_common - abs(pm_single - pm_common)) / 2
+  echo "pm_single_deg = $&pm_single"
+  echo "pm_common_deg = $&pm_common"
   echo "pm_deg = $&pm"
 else
   echo "loop: the loop does not hold DET1 at the operating point, no figure"

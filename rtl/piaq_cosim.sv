@@ -40,10 +40,10 @@ module piaq_cosim (
         .CRST      (crst)
     );
 
-    // PD, INT_N and GN_N leave inverted and are inverted back in the
-    // include. d_cosim starts every output at zero, so the operating point
-    // of the analog bench then already holds the sleep levels.
-    assign controls = {~pd, pd_n, rst_n, int_on, ~int_n,
+    // PD, RST_N, INT_N and GN_N leave inverted and are inverted back in
+    // the include. d_cosim starts every output at zero, so the operating
+    // point of the analog bench then already holds the sleep levels.
+    assign controls = {~pd, pd_n, ~rst_n, int_on, ~int_n,
                        sel[1], sel[2], sel[3], sel[4],
                        gn, ~gn_n, crst};
 

@@ -160,9 +160,10 @@ module piaq_sequencer (
         // cannot drift to a rail before the first read.
         next_crst  = 1'b1;
         case (state)
+            // Both pixel switches open in sleep, so a gate parked above its
+            // working level cannot draw current from VRST.
             SLEEP: begin
                 next_pd    = 1'b1;
-                next_rst_n = 1'b0;
                 next_crst  = 1'b0;
             end
             WAKE, HOLD: next_rst_n = 1'b0;
@@ -190,7 +191,7 @@ module piaq_sequencer (
         if (!RESET_N) begin
             PD    <= 1'b1;
             PD_N  <= 1'b0;
-            RST_N <= 1'b0;
+            RST_N <= 1'b1;
             INT   <= 1'b0;
             INT_N <= 1'b1;
             SEL   <= 4'b0000;

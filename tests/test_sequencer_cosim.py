@@ -92,7 +92,7 @@ def levels(active, gain):
 
 def expected_cycles(case, edges):
     """Levels after each rising clock edge, and the first cycle of every frame."""
-    sleep = {"pd", "rst"}
+    sleep = {"pd"}
     cycles = [levels(sleep, 0) for _ in edges]
     starts, last = [], -10
     time = case.tstart
@@ -233,7 +233,7 @@ def test_clock_runs_at_40_mhz(simulated):
 
 def test_outputs_start_in_sleep_at_the_operating_point(simulated):
     case, time, signals, clock, edges, samples = simulated
-    sleep = levels({"pd", "rst"}, 0)
+    sleep = levels({"pd"}, 0)
     for name in OUTPUTS:
         target = case.vctrl if sleep[name] else 0.0
         held = [value for moment, value in zip(time, signals[name]) if moment < clock[0]]
@@ -268,10 +268,11 @@ def test_complements(simulated):
             assert level[name] != level[complement], f"{name} and {complement} agree at cycle {k}"
 
 
-def test_reset_switch_opens_only_for_the_gap(simulated):
+def test_reset_switch_opens_only_for_the_gap_while_awake(simulated):
     case, time, signals, clock, edges, samples = simulated
     level = logic(case, samples)
-    gaps = [k for k, state in enumerate(level) if state["rst_n"] and not state["int"]]
+    gaps = [k for k, state in enumerate(level)
+            if state["rst_n"] and not state["int"] and not state["pd"]]
     for k in gaps:
         assert 0 < k < len(level) - 1, f"gap at the end of the run, cycle {k}"
         assert level[k - 1]["int"] and level[k - 1]["rst_n"], f"gap at cycle {k} does not follow integration"

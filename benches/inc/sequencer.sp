@@ -64,14 +64,15 @@ Astimulus [clk reset_n start gain count11 count10 count9 count8 count7 count6
 
 Asequencer [d_clk d_reset_n d_start d_gain d_count11 d_count10 d_count9 d_count8
 +           d_count7 d_count6 d_count5 d_count4 d_count3 d_count2 d_count1 d_count0]
-+          [d_pd_inverted d_pd_n d_rst_n d_int d_int_n_inverted
++          [d_pd_inverted d_pd_n d_rst_n_inverted d_int d_int_n_inverted
 +           d_sel1 d_sel2 d_sel3 d_sel4 d_gn d_gn_n_inverted d_crst]
 +          sequencer_logic
 .model sequencer_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/piaq_cosim.vvp"] delay=100p
 
-* The wrapper sends PD, INT_N and GN_N inverted, because d_cosim starts every
-* output at zero and these three are high in sleep.
+* The wrapper sends PD, RST_N, INT_N and GN_N inverted, because d_cosim
+* starts every output at zero and these four are high in sleep.
 Apd     d_pd_inverted     d_pd     sequencer_invert
+Arst_n  d_rst_n_inverted  d_rst_n  sequencer_invert
 Aint_n  d_int_n_inverted  d_int_n  sequencer_invert
 Agn_n   d_gn_n_inverted   d_gn_n   sequencer_invert
 .model sequencer_invert d_inverter(rise_delay=10p fall_delay=10p)
