@@ -154,6 +154,8 @@ let dim4 = tran2.start4 - tran2.end4
 * ----------------------------------------------------------------------------
 * Figures
 * ----------------------------------------------------------------------------
+* The row takes one value a sample, pixel 1's, and the other three are
+* printed beside it.
 * A pixel is cut off when it integrates under a tenth of its 0.1 V at 10 nA,
 * and over range when 100 nA takes its integration node down by more than
 * 1.2 V.
@@ -170,7 +172,7 @@ else
   if bright1 > 1.2
     let over_range = over_range + 1
   end
-  echo "bias_mv = $&bias2"
+  echo "bias_pixel2_mv = $&bias2"
   echo "* pixel 2 swings $&dim2 V at 10 nA and $&bright2 V at 100 nA"
   if dim2 < 0.01
     let cut_off = cut_off + 1
@@ -178,7 +180,7 @@ else
   if bright2 > 1.2
     let over_range = over_range + 1
   end
-  echo "bias_mv = $&bias3"
+  echo "bias_pixel3_mv = $&bias3"
   echo "* pixel 3 swings $&dim3 V at 10 nA and $&bright3 V at 100 nA"
   if dim3 < 0.01
     let cut_off = cut_off + 1
@@ -186,7 +188,7 @@ else
   if bright3 > 1.2
     let over_range = over_range + 1
   end
-  echo "bias_mv = $&bias4"
+  echo "bias_pixel4_mv = $&bias4"
   echo "* pixel 4 swings $&dim4 V at 10 nA and $&bright4 V at 100 nA"
   if dim4 < 0.01
     let cut_off = cut_off + 1
