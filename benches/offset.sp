@@ -196,8 +196,12 @@ else
   if bright4 > 1.2
     let over_range = over_range + 1
   end
+  let cut_off_share = cut_off / 4
+  let over_range_share = over_range / 4
   echo "cut_off_pixels = $&cut_off"
   echo "over_range_pixels = $&over_range"
+  echo "cut_off_share = $&cut_off_share"
+  echo "over_range_share = $&over_range_share"
 end
 .endc
 

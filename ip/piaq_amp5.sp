@@ -8,14 +8,17 @@
 * ----------------------------------------------------------------------------
 * Tail
 * ----------------------------------------------------------------------------
-XMT    TAIL  VBN   FOOT  VSS  sg13_hv_nmos w=8u   l=2u   ng=1 ad=2.72p  as=2.72p  pd=16.68u ps=16.68u $ 3.2 uA from VBN
+XMT    TAIL  VBN   FOOT  VSS  sg13_hv_nmos w=10u  l=2u   ng=1 ad=3.4p   as=3.4p   pd=20.68u ps=20.68u $ 4 uA from VBN, eight units of 0.5 uA
 XMTS   FOOT  PD_N  VSS   VSS  sg13_hv_nmos w=10u  l=0.6u ng=1 ad=3.4p   as=3.4p   pd=20.68u ps=20.68u $ drops under 2 mV
 
 * ----------------------------------------------------------------------------
 * Input devices, common branch first
 * ----------------------------------------------------------------------------
-XMI0   D0    VREF  TAIL  VSS  sg13_hv_nmos w=10u  l=5u   ng=1 ad=3.4p   as=3.4p   pd=20.68u ps=20.68u $ 50 um2 for matching
-XMI1   D1    IN1   TAIL  VSS  sg13_hv_nmos w=10u  l=5u   ng=1 ad=3.4p   as=3.4p   pd=20.68u ps=20.68u
+XMI0A  D0    VREF  TAIL  VSS  sg13_hv_nmos w=10u  l=5u   ng=1 ad=3.4p   as=3.4p   pd=20.68u ps=20.68u $ four units halve the shared error
+XMI0B  D0    VREF  TAIL  VSS  sg13_hv_nmos w=10u  l=5u   ng=1 ad=3.4p   as=3.4p   pd=20.68u ps=20.68u
+XMI0C  D0    VREF  TAIL  VSS  sg13_hv_nmos w=10u  l=5u   ng=1 ad=3.4p   as=3.4p   pd=20.68u ps=20.68u
+XMI0D  D0    VREF  TAIL  VSS  sg13_hv_nmos w=10u  l=5u   ng=1 ad=3.4p   as=3.4p   pd=20.68u ps=20.68u
+XMI1   D1    IN1   TAIL  VSS  sg13_hv_nmos w=10u  l=5u   ng=1 ad=3.4p   as=3.4p   pd=20.68u ps=20.68u $ 50 um2 unit for matching
 XMI2   D2    IN2   TAIL  VSS  sg13_hv_nmos w=10u  l=5u   ng=1 ad=3.4p   as=3.4p   pd=20.68u ps=20.68u
 XMI3   D3    IN3   TAIL  VSS  sg13_hv_nmos w=10u  l=5u   ng=1 ad=3.4p   as=3.4p   pd=20.68u ps=20.68u
 XMI4   D4    IN4   TAIL  VSS  sg13_hv_nmos w=10u  l=5u   ng=1 ad=3.4p   as=3.4p   pd=20.68u ps=20.68u
@@ -23,8 +26,8 @@ XMI4   D4    IN4   TAIL  VSS  sg13_hv_nmos w=10u  l=5u   ng=1 ad=3.4p   as=3.4p 
 * ----------------------------------------------------------------------------
 * NMOS cascodes
 * ----------------------------------------------------------------------------
-XMC0   N0    VCN   D0    VSS  sg13_hv_nmos w=4u   l=1u   ng=1 ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u  $ input drains 0.23 V over the tail
-XMC1   OUT1  VCN   D1    VSS  sg13_hv_nmos w=4u   l=1u   ng=1 ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
+XMC0   N0    VCN   D0    VSS  sg13_hv_nmos w=16u  l=1u   ng=4 ad=3.52p  as=4.4p   pd=20.4u  ps=26.2u  $ four times the pixel cascode
+XMC1   OUT1  VCN   D1    VSS  sg13_hv_nmos w=4u   l=1u   ng=1 ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u  $ input drains 0.23 V over the tail
 XMC2   OUT2  VCN   D2    VSS  sg13_hv_nmos w=4u   l=1u   ng=1 ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
 XMC3   OUT3  VCN   D3    VSS  sg13_hv_nmos w=4u   l=1u   ng=1 ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
 XMC4   OUT4  VCN   D4    VSS  sg13_hv_nmos w=4u   l=1u   ng=1 ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
@@ -32,8 +35,11 @@ XMC4   OUT4  VCN   D4    VSS  sg13_hv_nmos w=4u   l=1u   ng=1 ad=1.36p  as=1.36p
 * ----------------------------------------------------------------------------
 * PMOS mirror loads and their cascodes
 * ----------------------------------------------------------------------------
-XMP0   S0    NG    VDD   VDD  sg13_hv_pmos w=4u   l=5u   ng=1 ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u  $ 20 um2 for matching
-XMP1   S1    NG    VDD   VDD  sg13_hv_pmos w=4u   l=5u   ng=1 ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
+XMP0A  S0    NG    VDD   VDD  sg13_hv_pmos w=4u   l=5u   ng=1 ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u  $ four units, mirror 4:1
+XMP0B  S0    NG    VDD   VDD  sg13_hv_pmos w=4u   l=5u   ng=1 ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
+XMP0C  S0    NG    VDD   VDD  sg13_hv_pmos w=4u   l=5u   ng=1 ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
+XMP0D  S0    NG    VDD   VDD  sg13_hv_pmos w=4u   l=5u   ng=1 ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
+XMP1   S1    NG    VDD   VDD  sg13_hv_pmos w=4u   l=5u   ng=1 ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u  $ 20 um2 unit for matching
 XMP2   S2    NG    VDD   VDD  sg13_hv_pmos w=4u   l=5u   ng=1 ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
 XMP3   S3    NG    VDD   VDD  sg13_hv_pmos w=4u   l=5u   ng=1 ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
 XMP4   S4    NG    VDD   VDD  sg13_hv_pmos w=4u   l=5u   ng=1 ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
@@ -44,8 +50,8 @@ XMP4   S4    NG    VDD   VDD  sg13_hv_pmos w=4u   l=5u   ng=1 ad=1.36p  as=1.36p
 * the line to about 0.2 V in a 1 ms sleep.
 XMH    N0    PD    NG    VDD  sg13_hv_pmos w=0.3u l=5u   ng=1 ad=0.102p as=0.102p pd=1.28u  ps=1.28u
 
-XMQ0   N0    VCP   S0    VDD  sg13_hv_pmos w=2u   l=1u   ng=1 ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u  $ mirror Vsd near 0.3 V
-XMQ1   R1    VCP   S1    VDD  sg13_hv_pmos w=2u   l=1u   ng=1 ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+XMQ0   N0    VCP   S0    VDD  sg13_hv_pmos w=8u   l=1u   ng=2 ad=1.36p  as=2.72p  pd=8.68u  ps=17.36u $ four times the pixel cascode
+XMQ1   R1    VCP   S1    VDD  sg13_hv_pmos w=2u   l=1u   ng=1 ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u  $ mirror Vsd near 0.3 V
 XMQ2   R2    VCP   S2    VDD  sg13_hv_pmos w=2u   l=1u   ng=1 ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
 XMQ3   R3    VCP   S3    VDD  sg13_hv_pmos w=2u   l=1u   ng=1 ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
 XMQ4   R4    VCP   S4    VDD  sg13_hv_pmos w=2u   l=1u   ng=1 ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u

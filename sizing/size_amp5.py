@@ -19,9 +19,10 @@ GRID_VSB = [0.0, 0.5, 1.2]
 # Targets
 # ----------------------------------------------------------------------------
 MASTER_DENSITY = 1e-6 / 2.5     # A/um on VBN at L = 2 um
-TAIL_W = 8.0
+TAIL_W = 10.0
 CASCODE_BIAS = 0.16e-6          # each cascode bias leg
-BRANCHES = 5
+SHARED_UNITS = 4                # the shared branch halves its share of the spread
+UNITS = SHARED_UNITS + 4
 NMOS_PELGROM = 7.0              # mV um
 PMOS_PELGROM = 4.5
 INPUT_W, INPUT_L = 10.0, 5.0
@@ -48,9 +49,10 @@ def operating_point(kind, corner, length, vsb, density):
 
 def main():
     tail = TAIL_W * MASTER_DENSITY
-    branch = (tail - CASCODE_BIAS) / BRANCHES
-    print(f"tail      W={TAIL_W}u L=2u    {tail * 1e6:.2f} uA from VBN, "
-          f"{branch * 1e6:.3f} uA a branch after the NMOS cascode bias leg")
+    branch = (tail - CASCODE_BIAS) / UNITS
+    print(f"tail      W={TAIL_W}u L=2u   {tail * 1e6:.2f} uA from VBN, "
+          f"{branch * 1e6:.3f} uA a unit after the NMOS cascode bias leg, "
+          f"{SHARED_UNITS} units in the shared branch")
 
     # ------------------------------------------------------------------------
     # Matching
@@ -92,7 +94,8 @@ def main():
                                       MAX_PHOTOCURRENT / INJECTION_W)["vgs"]
         top = vdd - mirror_vsd - pcascode["vdsat"]
         gm = inputs["gm_id"] * branch
-        offset = math.sqrt(2) * math.hypot(input_sigma, load_sigma * load["gm_id"] / inputs["gm_id"])
+        unit_offset = math.hypot(input_sigma, load_sigma * load["gm_id"] / inputs["gm_id"])
+        offset = unit_offset * math.sqrt(1 + 1 / SHARED_UNITS)
 
         print(f"{corner:9s} tail node {node:.3f} V (tail device needs {tail_device['vdsat']:.3f}), "
               f"input drains +{drain - node:.3f} V (vdsat {inputs['vdsat']:.3f})")
