@@ -1,6 +1,6 @@
-frame bench: one sequenced frame of the channel
+frame bench: a sequenced frame of the channel after a real sleep
 * ============================================================================
-* benches/frame.sp    One frame of the channel run by the sequencer
+* benches/frame.sp    Two frames of the channel run by the sequencer
 * ============================================================================
 
 .include $ROOT/ip/piaq_quad.sp
@@ -12,7 +12,9 @@ frame bench: one sequenced frame of the channel
 * The sequencer starts in sleep, where every integration node is isolated and
 * has no DC path. The operating point then falls back to ngspice's transient
 * start, with the injection gates near 0 V as at power-up, and the 10 us wake
-* of the first frame brings the loop up from there.
+* of the first frame brings the loop up from there. That frame is only
+* printed. The judged frame starts 104 us after the first one ends, with the
+* 3 us wake of every later frame.
 
 * ----------------------------------------------------------------------------
 * Supplies, references and bias
@@ -30,9 +32,10 @@ Ibias   0  ibias  1u
 * ----------------------------------------------------------------------------
 * Sequencer, channel, detectors and array
 * ----------------------------------------------------------------------------
-* First frame after reset: 10 us of wake, integration of 100 clocks.
+* Starts at 1 us and 121 us, integration of 100 clocks, and the clock
+* paused in the sleep between the frames.
 Xseq  pd pd_n rst_n int int_n sel1 sel2 sel3 sel4 gn gn_n crst
-+     piaq_sequencer_drive count=100 gain=1 tstart=1u
++     piaq_sequencer_drive count=100 gain=1 tstart=1u tperiod=120u pause_from=20u pause_to=119u
 Xdut  vdd 0 ibias vref vrst vcm det1 det2 det3 det4 pd pd_n rst_n int int_n
 +     sel1 sel2 sel3 sel4 gn gn_n crst out col vbn vpark piaq_channel
 Xd1   det1 detcom piaq_detector iph=100n
@@ -45,13 +48,12 @@ Xarr  vdd 0 col out vbn vpark pd pd_n vref piaq_array
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(out) v(xdut.csaout) v(sel1) v(sel2) v(sel3) v(sel4) v(rst_n) v(int) v(pd)
-+ v(det1) v(det2) v(det3) v(det4)
-+ v(xdut.xquad.xpix1.x) v(xdut.xquad.xpix2.x) v(xdut.xquad.xpix3.x) v(xdut.xquad.xpix4.x)
-tran 1n 17.5u 0 5n
+save all
+tran 1n 130.5u 0 5n
 wrdata frame.txt v(out) v(xdut.csaout) v(sel1) v(sel2) v(sel3) v(sel4) v(rst_n) v(int) v(pd)
 + v(det1) v(det2) v(det3) v(det4)
 + v(xdut.xquad.xpix1.x) v(xdut.xquad.xpix2.x) v(xdut.xquad.xpix3.x) v(xdut.xquad.xpix4.x)
+write frame.raw
 .endc
 
 .end

@@ -12,9 +12,10 @@ import os
 import sys
 from pathlib import Path
 
-from piaq.measure import (frame_transfer, integration_window, linearity, sample_reads,
-                          settling, wake_time)
-from piaq.waveform import MeasurementError, read_wrdata
+from piaq.measure import (edges, frame_transfer, integration_window, linearity, sample_reads,
+                          settling, value_at, wake_time)
+from piaq.netlist import kit_devices, read_deck
+from piaq.waveform import MeasurementError, read_raw, read_wrdata
 
 
 def run_folder(args):
@@ -47,14 +48,57 @@ def wake(args):
 
 
 def frame(args):
-    wave = read_wrdata(run_folder(args) / args.file)
+    folder = run_folder(args)
+    wave = read_wrdata(folder / args.file)
     selects = [wave[f"v(sel{number})"] for number in range(1, 5)]
     samples = sample_reads(wave.time, wave["v(out)"], selects)
     currents = [float(value) for value in args.currents.split(",")]
+    frames = {len(reads) for reads in samples}
+    if frames != {2 * args.frames}:
+        raise MeasurementError(f"pixels read {sorted(frames)} times, expected {2 * args.frames}")
     for number, reads in enumerate(samples, start=1):
         print(f"* pixel {number} reads " + " ".join(f"{value:.5f}" for value in reads))
-    for transfer in frame_transfer(samples, currents):
+    if args.frames > 1:
+        for transfer in frame_transfer([reads[:2] for reads in samples], currents):
+            print(f"first_transfer_v = {transfer:.5f}")
+    for transfer in frame_transfer([reads[-2:] for reads in samples], currents):
         print(f"transfer_v = {transfer:.5f}")
+
+    # stage gains of the judged frame
+    for number, select in enumerate(selects, start=1):
+        rises = edges(wave.time, select, "rise")[-2:]
+        falls = edges(wave.time, select, "fall")[-2:]
+        node = wave[f"v(xdut.xquad.xpix{number}.x)"]
+        pixel = [value_at(wave.time, node, edge - 1e-9) for edge in rises]
+        column = [value_at(wave.time, wave["v(xdut.csaout)"], edge - 1e-9) for edge in falls]
+        output = [value_at(wave.time, wave["v(out)"], edge - 1e-9) for edge in falls]
+        swing = pixel[1] - pixel[0]
+        column_gain = (column[0] - column[1]) / swing
+        buffer_gain = (output[0] - output[1]) / (column[0] - column[1])
+        print(f"* pixel {number} swings {swing:.5f} V, column gain {column_gain:.5f}, "
+              f"buffer gain {buffer_gain:.5f}")
+        if number == 1:
+            print(f"pixel_swing_v = {swing:.5f}")
+            print(f"column_gain = {column_gain:.5f}")
+            print(f"buffer_gain = {buffer_gain:.5f}")
+
+    if args.raw:
+        stress(folder, args)
+
+
+def stress(folder, args):
+    from piaq.stress import device_stress
+
+    vdd = args.vdd if args.vdd is not None else os.environ.get("SIGNOFF_VDD")
+    if vdd is None:
+        raise MeasurementError("no supply voltage: set SIGNOFF_VDD or give --vdd")
+    subcircuits, top = read_deck(folder / args.deck)
+    devices = kit_devices(subcircuits, top, scope=args.scope)
+    volts, path, pair, moment = device_stress(read_raw(folder / args.raw), devices)
+    print(f"* {len(devices)} devices under {args.scope}; the worst is {path}, "
+          f"{pair[0]} to {pair[1]}, at {moment * 1e6:.4f} us")
+    print(f"stress_v = {volts:.4f}")
+    print(f"stress_margin_mv = {1e3 * (float(vdd) - volts):.2f}")
 
 
 def lin(args):
@@ -96,6 +140,11 @@ def main(argv=None):
     command = commands.add_parser("frame")
     command.add_argument("--file", default="frame.txt")
     command.add_argument("--currents", default="100e-9,90e-9,80e-9,70e-9")
+    command.add_argument("--frames", type=int, default=1, help="frames in the run; the last is judged")
+    command.add_argument("--raw", help="rawfile of every node, for the device stress")
+    command.add_argument("--deck", default="run.sp")
+    command.add_argument("--scope", default="xdut", help="instance whose devices are checked")
+    command.add_argument("--vdd", type=float)
     command.set_defaults(handler=frame)
 
     command = commands.add_parser("lin")

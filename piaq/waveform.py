@@ -5,6 +5,8 @@
 import math
 from pathlib import Path
 
+import numpy
+
 
 class MeasurementError(Exception):
     """A waveform or figure that cannot be measured."""
@@ -21,9 +23,10 @@ class Waveform:
         self.time = columns["time"]
         if len(self.time) < 2:
             raise MeasurementError(f"{source}: fewer than two time points")
-        for earlier, later in zip(self.time, self.time[1:]):
-            if not later >= earlier:
-                raise MeasurementError(f"{source}: time is not increasing at {later!r}")
+        steps = numpy.diff(numpy.asarray(self.time, dtype=float))
+        if not (steps >= 0).all():
+            later = self.time[int(numpy.argmin(steps >= 0)) + 1]
+            raise MeasurementError(f"{source}: time is not increasing at {later!r}")
 
     def __getitem__(self, name):
         if name not in self.columns:
@@ -62,3 +65,49 @@ def read_wrdata(path):
                     raise MeasurementError(f"{path}:{number}: {field!r} is not finite")
                 column.append(value)
     return Waveform(dict(zip(header, data)), source=str(path))
+
+
+def read_raw(path):
+    """Read a real binary rawfile written by ngspice's write command.
+
+    Columns are arrays of doubles keyed by the names in the file, such as
+    v(xdut.col).
+    """
+    path = Path(path)
+    if not path.exists():
+        raise MeasurementError(f"{path}: missing")
+    blob = path.read_bytes()
+    marker = blob.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasurementError(f"{path}: no binary section")
+    header = blob[:marker].decode("ascii", errors="replace").splitlines()
+    fields = {}
+    names = []
+    for number, line in enumerate(header):
+        if line.startswith("Variables:"):
+            for entry in header[number + 1:]:
+                parts = entry.split()
+                if len(parts) < 3 or not parts[0].isdigit() or int(parts[0]) != len(names):
+                    raise MeasurementError(f"{path}: cannot read variable line {entry!r}")
+                names.append(parts[1])
+            break
+        key, _, value = line.partition(":")
+        fields[key.strip()] = value.strip()
+    if fields.get("Flags") != "real":
+        raise MeasurementError(f"{path}: flags {fields.get('Flags')!r}, expected real")
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise MeasurementError(f"{path}: no variable or point count") from None
+    if count != len(names) or count < 2 or names[0] != "time":
+        raise MeasurementError(f"{path}: {len(names)} variables listed, {count} declared")
+    payload = len(blob) - marker - len(b"Binary:\n")
+    if payload != 8 * count * points:
+        raise MeasurementError(f"{path}: {payload} bytes of data, expected {8 * count * points}")
+    data = numpy.frombuffer(blob, dtype="<f8", offset=marker + len(b"Binary:\n"))
+    if not numpy.isfinite(data).all():
+        raise MeasurementError(f"{path}: a value is not finite")
+    data = data.reshape(points, count)
+    columns = {name: data[:, index] for index, name in enumerate(names)}
+    return Waveform(columns, source=str(path))

@@ -13,6 +13,8 @@
 *   gain     1 selects high gain, sampled at each start
 *   tstart   time of the first start pulse
 *   tperiod  start period, 1 s by default so that a run holds one frame
+*   pause_from, pause_to
+*            the clock stops over this span, which must lie in a sleep
 *
 * Rising clock edges are at 12.5 ns + k * 25 ns and reset is released at
 * 105 ns. Each start pulse is 100 ns long. A start at a multiple of 25 ns
@@ -21,17 +23,26 @@
 * count + 245 clocks later in the others. A start during a frame is ignored,
 * so tperiod may be shorter than a frame.
 *
+* Every clock edge through the bridge is a breakpoint of the analog solver,
+* and a long sleep spent most of a frame bench's time points on them. The
+* sleep state only waits for a start, so a bench may pause the clock there.
+* A digital oscillator was tried instead and made Icarus report time
+* reversals whenever the analog solver rejected a step.
+*
 * The outputs model the row drivers, 0 to vctrl with 2 ns edges through
 * 1 kOhm, and hold the sleep levels from the operating point on.
 
 .subckt piaq_sequencer_drive PD PD_N RST_N INT INT_N SEL1 SEL2 SEL3 SEL4 GN GN_N CRST
-+ count=100 gain=1 tstart=1u tperiod=1
++ count=100 gain=1 tstart=1u tperiod=1 pause_from=1 pause_to=1
 
 * ----------------------------------------------------------------------------
 * Stimulus
 * ----------------------------------------------------------------------------
 
-Vclk    clk      0  PULSE(0 1 12.5n 50p 50p 12.45n 25n)
+.param pulses_before = {floor((pause_from - 12.5n) / 25n) + 1}
+.param restart = {12.5n + 25n * ceil((pause_to - 12.5n) / 25n)}
+Vclk    clk      clk_late  PULSE(0 1 12.5n 50p 50p 12.45n 25n {pulses_before})
+Vclk2   clk_late 0         PULSE(0 1 {restart} 50p 50p 12.45n 25n)
 Vreset  reset_n  0  PWL(0 0 105n 0 105.05n 1)
 Vstart  start    0  PULSE(0 1 {tstart} 50p 50p 100n {tperiod})
 Vgain   gain     0  {gain}
