@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv tables sizes cosim bench frame-plot test signoff check clean
+.PHONY: all venv tables sizes cosim bench frame-plot crossings test signoff check clean
 
 all: venv tables cosim
 
@@ -52,6 +52,11 @@ bench: all
 frame-plot: all
 	$(SIGNOFF) sim signoff/piaq.toml frame --corner tt
 	$(PYTHON) doc/plot_frame.py build/signoff/piaq.sim.frame/spec/frame/tt/frame.txt doc/plots/frame_tt.png
+
+# Each block's shortest bench at the crossings of the specification's ranges,
+# once, outside CI. The figures go into the crossings record by hand.
+crossings: all
+	$(PYTHON) crossings/run.py --out build/crossings
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
