@@ -1,6 +1,6 @@
 PIAQ column amplifier loop gain, Tian probe at the OTA output
 * ============================================================================
-* benches/csa.sp    Column amplifier phase margin in either gain
+* benches/csa.sp    Column amplifier phase margin, read and reset
 * ============================================================================
 
 * The loop is broken between the amplifier and its feedback network, which
@@ -10,6 +10,7 @@ PIAQ column amplifier loop gain, Tian probe at the OTA output
 .include $ROOT/benches/inc/array.sp
 
 .param gn=1
+.param crst=0
 
 * ----------------------------------------------------------------------------
 * Supplies, references and controls
@@ -34,9 +35,11 @@ Vgn     GNS     0       {gn*vctrl}
 Rgn     GNS     GN      1k
 Vgnn    GNNS    0       {(1-gn)*vctrl}
 Rgnn    GNNS    GN_N    1k
-Vcrst   CRSTS   0       0
+* The pixel is selected while charge is read. In reset the select switch is
+* open, as the sequencer never overlaps SEL and CRST.
+Vcrst   CRSTS   0       {crst*vctrl}
 Rcrst   CRSTS   CRST    1k
-Vsel    SELS    0       {vctrl}
+Vsel    SELS    0       {(1-crst)*vctrl}
 Rsel    SELS    SEL     1k
 Vrstn   RSTNS   0       0
 Rrstn   RSTNS   RST_N   1k
@@ -70,11 +73,24 @@ Rdc     COL     CSAOUT  10Meg
 * ----------------------------------------------------------------------------
 * Loop gain
 * ----------------------------------------------------------------------------
+* Each configuration takes a voltage and then a current injection. The
+* reset configuration, CRST high, reloads the circuit for a new operating
+* point.
 .control
 set num_threads=1
 save v(otaout) v(csaout) i(vprobe)
 
-* voltage injection, then current injection
+* read, CRST low
+alter vprobe acmag=1
+alter iprobe acmag=0
+ac dec 40 1k 10g
+alter vprobe acmag=0
+alter iprobe acmag=1
+ac dec 40 1k 10g
+
+* reset, CRST high
+alterparam crst=1
+reset
 alter vprobe acmag=1
 alter iprobe acmag=0
 ac dec 40 1k 10g
@@ -83,16 +99,32 @@ alter iprobe acmag=1
 ac dec 40 1k 10g
 
 * combined return ratio, positive at low frequency
+setplot ac2
 let tv = -ac1.v(otaout)/ac1.v(csaout)
 let ti = -ac2.i(vprobe)/(1+ac2.i(vprobe))
 let loop = (tv*ti-1)/(tv+ti+2)
 let loopdb = db(loop)
 let margin = 180+cph(loop)*180/pi
-meas ac crossover when loopdb=0 fall=1
-meas ac pm find margin when loopdb=0 fall=1
-let crossover_mhz = crossover/1e6
-echo "pm_deg = $&pm"
-echo "crossover_mhz = $&crossover_mhz"
+meas ac crossover_read when loopdb=0 fall=1
+meas ac pm_read find margin when loopdb=0 fall=1
+
+setplot ac4
+let tv = -ac3.v(otaout)/ac3.v(csaout)
+let ti = -ac4.i(vprobe)/(1+ac4.i(vprobe))
+let loop = (tv*ti-1)/(tv+ti+2)
+let loopdb = db(loop)
+let margin = 180+cph(loop)*180/pi
+meas ac crossover_reset when loopdb=0 fall=1
+meas ac pm_reset find margin when loopdb=0 fall=1
+
+let pm_deg = min(ac2.pm_read, ac4.pm_reset)
+let read_mhz = ac2.crossover_read/1e6
+let reset_mhz = ac4.crossover_reset/1e6
+echo "pm_read_deg = $&ac2.pm_read"
+echo "pm_reset_deg = $&ac4.pm_reset"
+echo "pm_deg = $&pm_deg"
+echo "crossover_read_mhz = $&read_mhz"
+echo "crossover_reset_mhz = $&reset_mhz"
 .endc
 
 .end

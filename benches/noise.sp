@@ -19,7 +19,7 @@ noise bench: readout noise estimate at 100 nA, high gain
 
 .param tint   = 2.5u
 .param cint   = 0.25p
-.param cf     = 0.238p
+.param cf     = 0.246p
 
 * ----------------------------------------------------------------------------
 * Supplies, references and bias
@@ -92,7 +92,7 @@ noise v(inoise) Vcm dec 20 1 1g
 setplot noise1
 let window = (sin(pi * frequency * 2.5e-6) / (pi * frequency))^2
 let charge = integ(onoise_spectrum^2 * window)
-let pixel_v2 = charge[length(charge) - 1] / 0.238e-12^2
+let pixel_v2 = charge[length(charge) - 1] / 0.246e-12^2
 setplot const
 let pixel_v2 = noise1.pixel_v2
 
@@ -105,7 +105,7 @@ setplot const
 let column_v2 = noise3.column_v2
 
 * two reads and two resets of each kind per frame
-let ktc_v2 = 2 * op1.kt / 0.25e-12 * (0.25 / 0.238)^2 + 2 * op1.kt / 0.238e-12
+let ktc_v2 = 2 * op1.kt / 0.25e-12 * (0.25 / 0.246)^2 + 2 * op1.kt / 0.246e-12
 let total = sqrt(pixel_v2 + 2 * column_v2 + ktc_v2)
 let pixel_uv = sqrt(pixel_v2) * 1e6
 let column_uv = sqrt(2 * column_v2) * 1e6

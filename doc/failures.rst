@@ -107,7 +107,10 @@ of 1.04 V. The deviation from the endpoint line peaks at 2.4 mV between 0.5
 and 1 us of integration and falls off beyond. The loop's transient after
 the reset switch opens lasts about 0.5 us, so every point but the one-clock
 dark point carries its charge. The first-cut quad (injection device of
-L = 2 um, 0.6 pF of compensation) gave 1.75 mV and 1.42 V. The row is open.
+L = 2 um, 0.6 pF of compensation) gave 1.75 mV and 1.42 V. The time sweep
+was replaced by a photocurrent sweep at a fixed 2.5 us, where every point
+carries the same start transient. With the first-cut column it gave 1.07 mV
+and 1.22 V in high gain, 1.03 mV of it at the integration node.
 
 1.11 Gain switch oxide in power-down
 -----------------------------------
@@ -135,6 +138,45 @@ the active levels of a channel that should sleep. The wrapper sends these
 three inverted, and XSPICE inverters restore them. Swapping the dac_bridge
 levels instead (out_low above out_high) switched in about 2 ps and ignored
 the 2 ns edges.
+
+1.14 Low-gain read still slewing at the end of its slot
+-------------------------------------------------------
+
+Swept in photocurrent at slow_cold, the low-gain output gave an INL of
+2.13 mV, of which the integration node carried 0.62 mV. With the select
+window stretched from 125 ns to 1 us the INL fell to 0.37 mV, so the error
+was settling, not gain. Every dark read swings the column amplifier output
+1.2 V down, and with 256 fF of Miller capacitance it slewed for about 55 ns
+and was still 3.5 mV from its final value when SEL fell, against 0.1 mV for
+a read near full scale. That difference bent the transfer near dark. The
+low-gain compensation capacitor was halved to 86 fF. The read now settles
+within 0.2 mV, the INL is 0.22 mV, and the low-gain margin is 68 to 69
+degrees while reading and 61 to 73 degrees in reset. High gain settled
+already.
+
+1.15 Frame transfer off centre
+------------------------------
+
+The frame bench gave 0.929 V at slow_cold and 1.140 V at fast_hot against
+0.85 to 1.15 V, 1 % from the upper limit. The spread follows the absolute
+cap_cmim value, since the output is the photocharge over the feedback
+capacitor. The feedback unit grew from 0.238 to 0.246 pF, with the low-gain
+capacitor still four units, and the frame now reads 0.900 to 1.103 V.
+
+1.16 Settling tail through VBN
+------------------------------
+
+The settle bench still gives 232 to 239 ns at slow_cold. A dark read drives
+the column amplifier output 1.2 V down, the gate-drain capacitance of the
+second-stage sink pulls the shared VBN line down by 7 mV, the VBP leg of the
+bias tree follows, and the buffer current recovers with the VBN line's time
+constant of about 250 ns. Three changes were tried and none was kept. A sink
+of L = 1 um halves the coupling and gives 85 to 122 ns at slow_cold but
+143 ns at fast_hot, with a current that moves against the L = 2 um master.
+An RC filter between VBN and the sink's gate spreads the same charge into a
+slow drift, 212 ns. A local diode fed from VBP removes the VBN kick, but the
+output bus still pulls VBP through the buffer's current source, 156 to
+191 ns.
 
 2 Benches
 =========
@@ -229,3 +271,11 @@ step_length and run_end.
 The hold state isolates the integration nodes, and the operating point of the
 noise bench failed with a 10 TOhm shunt. A 1 TOhm shunt converges, and its
 noise current of 0.13 fA/rtHz is far below the injection current's.
+
+2.11 Sweep values read back from an unsaved vector
+--------------------------------------------------
+
+The photocurrent lin bench reads its run length from a source at the
+operating point. The save line named only the transient vectors, so the
+operating point kept none, the run length was empty, and every transient
+stopped with an invalid TSTOP. The probe is saved as well.

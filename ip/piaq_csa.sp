@@ -32,8 +32,10 @@ XM7S  S7    PD_N  VSS   VSS  sg13_hv_nmos w=20u   l=0.6u ng=2 ad=3.8p  as=6.8p  
 * Miller capacitor of high gain
 XCC1  N1    OUT   cap_cmim w=7.4u l=7.4u                                                           $ 83 fF, 16 MHz crossover
 
-* added in low gain, where the feedback factor is 2.5 times higher
-XCC2  CC    OUT   cap_cmim w=10.7u l=10.7u                                                         $ 173 fF
+* Added in low gain. The feedback factor is 2.2 times higher there, but the
+* compensation only doubles, so a dark read slews 1.2 V and settles within
+* its 125 ns of SEL. The margin stays above 60 degrees.
+XCC2  CC    OUT   cap_cmim w=7.5u l=7.5u                                                           $ 86 fF, 17 MHz in low gain
 XMCC  N1    GN    CC    VDD  sg13_hv_pmos w=4u    l=0.6u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ on when GN is low
 XMCK  CC    GN    OUT   VSS  sg13_hv_nmos w=1u    l=0.6u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ shorts XCC2 in high gain
 
@@ -56,10 +58,10 @@ XMK1  K1    VDD   INP   VSS  sg13_hv_nmos w=0.5u  l=20u  ng=1 ad=0.17p as=0.17p 
 * of the two gains rests on matching alone.
 .subckt piaq_csa_feedback IN OUT CRST GN GN_N VSS
 
-XCF1  IN    OUT   cap_cmim w=12.54u l=12.54u                                                       $ 0.238 pF
-XCF2  CF    OUT   cap_cmim w=12.54u l=12.54u                                                       $ 3 more units: 0.952 pF in low gain
-XCF3  CF    OUT   cap_cmim w=12.54u l=12.54u
-XCF4  CF    OUT   cap_cmim w=12.54u l=12.54u
+XCF1  IN    OUT   cap_cmim w=12.75u l=12.75u                                                       $ 0.246 pF centres the frame over corners
+XCF2  CF    OUT   cap_cmim w=12.75u l=12.75u                                                       $ 3 more units: 0.984 pF in low gain
+XCF3  CF    OUT   cap_cmim w=12.75u l=12.75u
+XCF4  CF    OUT   cap_cmim w=12.75u l=12.75u
 XMGN  IN    GN_N  CF    VSS  sg13_hv_nmos w=4u    l=0.6u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ on in low gain
 XMGK  CF    GN    OUT   VSS  sg13_hv_nmos w=1u    l=0.6u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ shorts the unused units
 XMRS  IN    CRST  OUT   VSS  sg13_hv_nmos w=2u    l=0.6u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ reset, 2.5 kOhm

@@ -135,16 +135,17 @@ def wake_time(time, release, nodes, tolerance=1e-3, horizon=10e-6):
 # Frame reads
 # ----------------------------------------------------------------------------
 
-def sample_reads(time, output, selects, before=1e-9):
-    """Output sampled just before each falling edge of each select line.
+def sample_reads(time, output, selects, before=1e-9, direction="fall"):
+    """Output sampled just before each edge of each select line, falling by
+    default.
 
     Returns, per select line, the list of samples in time order.
     """
     samples = []
     for number, select in enumerate(selects, start=1):
-        found = edges(time, select, "fall")
+        found = edges(time, select, direction)
         if not found:
-            raise MeasurementError(f"select line {number} never falls")
+            raise MeasurementError(f"select line {number} has no {direction} edge")
         samples.append([value_at(time, output, edge - before) for edge in found])
     return samples
 
@@ -183,52 +184,100 @@ def integration_window(time, reset_n, integrate, slack=5e-9):
 # Linearity
 # ----------------------------------------------------------------------------
 
-def _checked_points(exposure, output):
-    if len(exposure) != len(output):
-        raise MeasurementError("exposure and output lengths differ")
-    points = sorted(zip(exposure, output))
+def steady_level(signal, name="signal", tolerance=1e-12):
+    """Value of a signal that must hold one level through the whole record."""
+    if not signal:
+        raise MeasurementError(f"{name} is empty")
+    low, high = min(signal), max(signal)
+    if not (math.isfinite(low) and math.isfinite(high)):
+        raise MeasurementError(f"{name} is not finite")
+    if high - low > tolerance + 1e-6 * max(abs(low), abs(high)):
+        raise MeasurementError(f"{name} moves from {low!r} to {high!r}")
+    return signal[0]
+
+
+def check_sweep(current, tolerance=0.01):
+    """A photocurrent sweep must start in the dark and rise in equal steps."""
+    values = sorted(current)
+    if len(values) < 3:
+        raise MeasurementError(f"{len(values)} sweep points, need three or more")
+    step = values[1] - values[0]
+    if values[0] != 0:
+        raise MeasurementError(f"the sweep starts at {values[0]!r}, not in the dark")
+    if not step > 0:
+        raise MeasurementError("the sweep has no step")
+    for first, second in zip(values, values[1:]):
+        if abs((second - first) - step) > tolerance * step:
+            raise MeasurementError(f"step from {first!r} to {second!r} differs from {step!r}")
+    return step
+
+
+def sweep_points(current, output):
+    """Points sorted by photocurrent, refused when short, repeated or not finite."""
+    if len(current) != len(output):
+        raise MeasurementError("photocurrent and output lengths differ")
+    for x, y in zip(current, output):
+        if not (math.isfinite(x) and math.isfinite(y)):
+            raise MeasurementError("a point is not finite")
+    points = sorted(zip(current, output))
     if len(points) < 3:
         raise MeasurementError("fewer than three points")
     for (first, _), (second, _) in zip(points, points[1:]):
         if first == second:
-            raise MeasurementError(f"exposure {first!r} appears twice")
-    for x, y in points:
-        if not (math.isfinite(x) and math.isfinite(y)):
-            raise MeasurementError("a point is not finite")
+            raise MeasurementError(f"photocurrent {first!r} appears twice")
     return points
+
+
+def check_rising(points, name="output"):
+    """The read of every stage must rise from the dark point, or a sign is swapped."""
+    if not points[-1][1] > points[0][1]:
+        raise MeasurementError(f"{name} does not rise with photocurrent")
+
+
+def deviations(points):
+    """Distance of each point from the line through the first and last point."""
+    (x0, y0), (x1, y1) = points[0], points[-1]
+    slope = (y1 - y0) / (x1 - x0)
+    return [y - (y0 + slope * (x - x0)) for x, y in points]
 
 
 def endpoint_inl(points):
     """Largest distance from the line through the first and last point."""
-    (x0, y0), (x1, y1) = points[0], points[-1]
-    slope = (y1 - y0) / (x1 - x0)
-    return max(abs(y - (y0 + slope * (x - x0))) for x, y in points)
+    return max(abs(value) for value in deviations(points))
 
 
-def linearity(exposure, output, span=1.2, limit=2.4e-3):
-    """INL over the first `span` volts from dark, and the longest span from dark
-    whose endpoint INL stays within `limit`.
+def span_end(points, span):
+    """Index of the point nearest `span` volts of rise from the dark point.
 
-    The dark point is the smallest exposure. Output may rise or fall.
-    Returns (inl, range).
+    The output must rise with photocurrent, so a swapped sign fails here.
     """
-    points = _checked_points(exposure, output)
     dark = points[0][1]
-    swing = [abs(y - dark) for _, y in points]
+    swing = [y - dark for _, y in points]
     if max(swing) < span:
-        raise MeasurementError(f"output swings only {max(swing):.3f} V, less than {span} V")
-
-    # endpoint line over the first span volts: up to the point nearest the span
+        raise MeasurementError(f"output rises only {max(swing):.3f} V from dark, "
+                               f"less than {span} V")
     end = min(range(len(points)), key=lambda index: abs(swing[index] - span))
     if abs(swing[end] - span) > 0.1 * span:
         raise MeasurementError(f"no point within 10% of {span} V from dark")
     if end < 2:
         raise MeasurementError("fewer than three points inside the span")
+    return end
+
+
+def linearity(current, output, span=1.2, limit=2.4e-3):
+    """INL over the first `span` volts from dark, and the longest span from dark
+    whose endpoint INL stays within `limit`.
+
+    The dark point is the smallest photocurrent, and the output must rise from
+    it. Returns (inl, range).
+    """
+    points = sweep_points(current, output)
+    end = span_end(points, span)
     inl = endpoint_inl(points[: end + 1])
 
-    # longest span from dark within the limit
+    dark = points[0][1]
     reach = 0.0
-    for end in range(2, len(points)):
-        if endpoint_inl(points[: end + 1]) <= limit:
-            reach = max(reach, swing[end])
+    for last in range(2, len(points)):
+        if endpoint_inl(points[: last + 1]) <= limit:
+            reach = max(reach, points[last][1] - dark)
     return inl, reach

@@ -12,8 +12,9 @@ import os
 import sys
 from pathlib import Path
 
-from piaq.measure import (frame_transfer, integration_window, linearity, sample_reads,
-                          settling, wake_time)
+from piaq.measure import (check_rising, check_sweep, deviations, frame_transfer,
+                          integration_window, linearity, sample_reads, settling, span_end,
+                          steady_level, sweep_points, wake_time)
 from piaq.waveform import MeasurementError, read_wrdata
 
 
@@ -57,23 +58,62 @@ def frame(args):
         print(f"transfer_v = {transfer:.5f}")
 
 
+def sweep_number(path):
+    """Point number of a file named PREFIX_N.txt, for the printed order."""
+    stem = path.stem.rpartition("_")[2]
+    return int(stem) if stem.isdigit() else -1
+
+
 def lin(args):
-    files = sorted(run_folder(args).glob(args.pattern))
+    files = sorted(run_folder(args).glob(args.pattern), key=sweep_number)
     if len(files) < 3:
         raise MeasurementError(f"{len(files)} files match {args.pattern}, need three or more")
-    exposure, output = [], []
+
+    current, output, amplifier, pixel = [], [], [], []
     for path in files:
         wave = read_wrdata(path)
         window = integration_window(wave.time, wave["v(rst_n)"], wave["v(int)"])
-        (reads,) = sample_reads(wave.time, wave["v(out)"], [wave["v(sel1)"]])
-        if len(reads) != 2:
-            raise MeasurementError(f"{path.name}: {len(reads)} reads, expected two")
-        exposure.append(window)
-        output.append(reads[0] - reads[1])
-        print(f"* {path.name} integrates {window * 1e6:.4f} us, output {reads[0] - reads[1]:.5f} V")
-    inl, reach = linearity(exposure, output, span=args.span, limit=args.limit)
+        if abs(window - args.window) > args.window_tolerance:
+            raise MeasurementError(f"{path.name} integrates {window * 1e6:.4f} us, "
+                                   f"not {args.window * 1e6:.4f} us")
+        select = [wave["v(sel1)"]]
+        reads = {}
+        for name, node, direction in (("output", "v(out)", "fall"),
+                                      ("amplifier", "v(xdut.csaout)", "fall"),
+                                      ("pixel", "v(xdut.xquad.xpix1.x)", "rise")):
+            (samples,) = sample_reads(wave.time, wave[node], select, direction=direction)
+            if len(samples) != 2:
+                raise MeasurementError(f"{path.name}: {len(samples)} reads of {node}, "
+                                       "expected a signal and a reset read")
+            reads[name] = samples
+        current.append(steady_level(wave["v(photocurrent)"], f"{path.name} photocurrent"))
+        output.append(reads["output"][0] - reads["output"][1])
+        amplifier.append(reads["amplifier"][0] - reads["amplifier"][1])
+        # the integration node falls with light, so its read is reset minus signal
+        pixel.append(reads["pixel"][1] - reads["pixel"][0])
+
+    check_sweep(current)
+    inl, reach = linearity(current, output, span=args.span, limit=args.limit)
+
+    # deviations of every stage over the output's endpoint span
+    points = {name: sweep_points(current, values) for name, values in
+              (("output", output), ("amplifier", amplifier), ("pixel", pixel))}
+    for name, stage in points.items():
+        check_rising(stage, name)
+    end = span_end(points["output"], args.span)
+    lines = {name: deviations(stage[: end + 1]) for name, stage in points.items()}
+    print("* photocurrent_na  output_v  out_dev_mv  csa_dev_mv  pixel_dev_mv")
+    for index, (x, y) in enumerate(points["output"]):
+        if index <= end:
+            print(f"* {x * 1e9:10.2f}  {y:9.5f}  {lines['output'][index] * 1e3:9.4f}"
+                  f"  {lines['amplifier'][index] * 1e3:9.4f}  {lines['pixel'][index] * 1e3:9.4f}")
+        else:
+            print(f"* {x * 1e9:10.2f}  {y:9.5f}  beyond the span")
+
     print(f"inl_mv = {inl * 1e3:.4f}")
     print(f"range_v = {reach:.4f}")
+    print(f"csa_inl_mv = {max(abs(value) for value in lines['amplifier']) * 1e3:.4f}")
+    print(f"pixel_inl_mv = {max(abs(value) for value in lines['pixel']) * 1e3:.4f}")
 
 
 def main(argv=None):
@@ -102,6 +142,8 @@ def main(argv=None):
     command.add_argument("--pattern", default="lin_*.txt")
     command.add_argument("--span", type=float, default=1.2)
     command.add_argument("--limit", type=float, default=2.4e-3)
+    command.add_argument("--window", type=float, default=2.5e-6)
+    command.add_argument("--window-tolerance", type=float, default=1e-9)
     command.set_defaults(handler=lin)
 
     args = parser.parse_args(argv)

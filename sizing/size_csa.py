@@ -19,7 +19,7 @@ VBN_DENSITY = 1e-6 / 2.5       # A per um of W at L=2u on VBN
 BUS = 1.2e-12                  # column bus
 PIXEL_HIGH, PIXEL_LOW = 0.25e-12, 1.0e-12
 INPUT = 0.03e-12               # input pair gates and switch junctions
-FEEDBACK_UNIT = 0.238e-12
+FEEDBACK_UNIT = 0.246e-12      # centres the frame transfer between the corners
 SWING = 1.1                    # VRST minus VCM, a dark pixel
 
 TAIL = 8e-6
@@ -27,7 +27,7 @@ PAIR_GM_ID, PAIR_L = 15.0, 1.0
 MIRROR_GM_ID, MIRROR_L = 10.0, 0.6
 SECOND = 35e-6
 CROSSOVER_HIGH = 16e6          # loop crossover, integrating, high gain
-CROSSOVER_LOW = 13e6           # loop crossover, integrating, low gain
+CROSSOVER_LOW = 17e6           # loop crossover, integrating, low gain
 CROSSOVER_RESET = 17e6         # loop crossover with the reset switch closed
 
 MIM_AREA, MIM_EDGE = 1.5e-15, 40e-18   # F/um2 and F/um of cap_cmim

@@ -6,8 +6,9 @@ import math
 
 import pytest
 
-from piaq.measure import (edges, frame_transfer, linearity, sample_reads, settling,
-                          value_at, wake_time)
+from piaq.measure import (check_rising, check_sweep, deviations, edges, frame_transfer, linearity,
+                          sample_reads, settling, span_end, steady_level, sweep_points, value_at,
+                          wake_time)
 from piaq.waveform import MeasurementError
 
 
@@ -181,48 +182,104 @@ def test_frame_transfer_refuses_a_missing_read():
 # Linearity
 # ----------------------------------------------------------------------------
 
+def sweep(count=16, step=10e-9):
+    return [index * step for index in range(count)]
+
+
 def test_linearity_of_a_straight_line():
-    exposure = [0.1 * k for k in range(16)]
-    output = [0.5 + 0.1 * k * 10 for k in exposure]
-    inl, reach = linearity(exposure, output)
+    current = sweep()
+    output = [1e7 * x for x in current]
+    inl, reach = linearity(current, output)
     assert inl == pytest.approx(0.0, abs=1e-12)
     assert reach == pytest.approx(1.5)
 
 
 def test_linearity_of_a_known_bow():
-    # y = x - b x^2 on x in [0, 1.2]: endpoint INL is b * 1.2^2 / 4
+    # y = u - b u^2 with u = 0.1 V per step: endpoint INL over 1.2 V is b * 1.2^2 / 4
     bow = 4e-3
-    exposure = [0.1 * k for k in range(16)]
-    output = [x - bow * x * x for x in exposure]
-    inl, _ = linearity(exposure, output)
+    current = sweep()
+    output = [u - bow * u * u for u in (1e7 * x for x in current)]
+    inl, _ = linearity(current, output)
     assert inl == pytest.approx(bow * 1.2 ** 2 / 4, rel=0.03)
 
 
 def test_linearity_range_stops_at_compression():
-    exposure = [0.1 * k for k in range(16)]
-    output = [x if x <= 1.3 + 1e-9 else 1.3 + 0.5 * (x - 1.3) for x in exposure]
-    inl, reach = linearity(exposure, output)
+    current = sweep()
+    output = [u if u <= 1.3 + 1e-9 else 1.3 + 0.5 * (u - 1.3) for u in (1e7 * x for x in current)]
+    inl, reach = linearity(current, output)
     assert inl == pytest.approx(0.0, abs=1e-9)
     assert reach == pytest.approx(1.3)
 
 
-def test_linearity_is_independent_of_order_and_sign():
-    exposure = [0.1 * k for k in range(16)]
-    output = [2.6 - x + 3e-3 * x * x for x in exposure]
-    forward = linearity(exposure, output)
-    backward = linearity(exposure[::-1], output[::-1])
-    assert forward == pytest.approx(backward)
+def test_linearity_ignores_the_order_of_points():
+    current = sweep()
+    output = [u + 3e-3 * u * u for u in (1e7 * x for x in current)]
+    assert linearity(current, output) == pytest.approx(linearity(current[::-1], output[::-1]))
 
 
-@pytest.mark.parametrize("exposure, output", [
-    ([0.0, 0.1], [0.0, 0.1]),
-    ([0.0, 0.1, 0.1, 0.2], [0.0, 0.1, 0.1, 0.2]),
-    ([0.0, 0.1, 0.2, 0.3], [0.0, 0.1, 0.2, 0.3]),
-    ([0.0, 0.1, float("nan"), 1.5], [0.0, 0.1, 0.5, 1.5]),
-])
-def test_linearity_refuses_bad_sweeps(exposure, output):
+@pytest.mark.parametrize("first, second", [(2e-3, -1e-3), (-1e-3, 2e-3), (-2e-3, 1e-3), (1e-3, -2e-3)])
+def test_linearity_picks_the_larger_deviation(first, second):
+    current = sweep()
+    output = [1e7 * x for x in current]
+    output[3] += first
+    output[8] += second
+    inl, _ = linearity(current, output)
+    assert inl == pytest.approx(2e-3, rel=1e-6)
+
+
+def test_deviations_keep_their_sign():
+    points = [(0.0, 0.0), (1.0, 1.002), (2.0, 2.0)]
+    assert deviations(points) == pytest.approx([0.0, 2e-3, 0.0])
+    assert span_end(sweep_points([0.0, 1.0, 2.0, 3.0], [0.0, 0.6, 1.2, 1.8]), 1.2) == 2
+
+
+def test_a_falling_read_is_refused():
+    check_rising([(0.0, 0.0), (1.0, 0.5)])
     with pytest.raises(MeasurementError):
-        linearity(exposure, output)
+        check_rising([(0.0, 0.0), (1.0, -0.5)], "pixel")
+
+
+def test_linearity_refuses_a_falling_output():
+    current = sweep()
+    output = [2.6 - 1e7 * x for x in current]
+    with pytest.raises(MeasurementError):
+        linearity(current, output)
+
+
+@pytest.mark.parametrize("current, output", [
+    ([0.0, 10e-9], [0.0, 0.1]),
+    ([0.0, 10e-9, 10e-9, 20e-9], [0.0, 0.1, 0.1, 0.2]),
+    ([0.0, 10e-9, 20e-9, 30e-9], [0.0, 0.1, 0.2, 0.3]),
+    ([0.0, 10e-9, float("nan"), 150e-9], [0.0, 0.1, 0.5, 1.5]),
+    ([0.0, 10e-9, 20e-9], [0.0, 0.1]),
+])
+def test_linearity_refuses_bad_sweeps(current, output):
+    with pytest.raises(MeasurementError):
+        linearity(current, output)
+
+
+def test_sweep_step_of_a_good_sweep():
+    assert check_sweep(sweep()[::-1]) == pytest.approx(10e-9)
+    assert check_sweep(sweep(step=40e-9)) == pytest.approx(40e-9)
+
+
+@pytest.mark.parametrize("current", [
+    [0.0, 10e-9, 20e-9, 40e-9, 50e-9],
+    [10e-9, 20e-9, 30e-9, 40e-9],
+    [0.0, 0.0, 0.0],
+    [0.0, 10e-9],
+])
+def test_sweep_with_a_gap_or_no_dark_point_fails(current):
+    with pytest.raises(MeasurementError):
+        check_sweep(current)
+
+
+def test_steady_level_returns_the_level_and_refuses_a_moving_one():
+    assert steady_level([40e-9] * 5) == 40e-9
+    with pytest.raises(MeasurementError):
+        steady_level([40e-9, 40e-9, 50e-9])
+    with pytest.raises(MeasurementError):
+        steady_level([])
 
 
 def test_edge_time_of_a_slow_ramp_is_at_mid_level():

@@ -18,7 +18,7 @@ PIAQ is a quad-share buffered direct injection (QSBDI) pixel cell and its column
                 +-----------------------------+-----------------------+  |
                                               | COL (bus of 72 quads)    |
   VCM ---------------------------> piaq_csa: two-stage Miller OTA,       |
-                                   0.238 pF / 0.952 pF feedback by GN    |
+                                   0.246 pF / 0.984 pF feedback by GN    |
                                               | CSAOUT                   |
                                    piaq_colbuf: PMOS follower, 35 uA --> OUT (2 pF bus)
   IBIAS (1 uA) --> piaq_bias: VBN, VBP held in power-down, VPARK replica
