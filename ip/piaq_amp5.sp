@@ -8,8 +8,11 @@
 * ----------------------------------------------------------------------------
 * Tail
 * ----------------------------------------------------------------------------
-XMT    TAIL  VBN   FOOT  VSS  sg13_hv_nmos w=8u   l=2u   ng=1 ad=2.72p  as=2.72p  pd=16.68u ps=16.68u $ 3.2 uA from VBN
-XMTS   FOOT  PD_N  VSS   VSS  sg13_hv_nmos w=10u  l=0.6u ng=1 ad=3.4p   as=3.4p   pd=20.68u ps=20.68u $ drops under 2 mV
+* The switch sits above the tail device, whose source stays on VSS. The
+* device then keeps its gate charge through sleep, so the column's tails
+* draw almost nothing from VBN at wake-up.
+XMT    FOOT  VBN   VSS   VSS  sg13_hv_nmos w=8u   l=2u   ng=1 ad=2.72p  as=2.72p  pd=16.68u ps=16.68u $ 3.2 uA from VBN
+XMTS   TAIL  PD_N  FOOT  VSS  sg13_hv_nmos w=10u  l=0.6u ng=1 ad=3.4p   as=3.4p   pd=20.68u ps=20.68u $ drops under 2 mV
 
 * ----------------------------------------------------------------------------
 * Input devices, common branch first
@@ -60,8 +63,8 @@ XMS4   OUT4  PD    R4    VDD  sg13_hv_pmos w=0.6u l=1u   ng=1 ad=0.204p as=0.204
 * ----------------------------------------------------------------------------
 * Cascode bias
 * ----------------------------------------------------------------------------
-XMBS   VCP   VBN   BFOOT VSS  sg13_hv_nmos w=0.4u l=2u   ng=1 ad=0.136p as=0.136p pd=1.48u  ps=1.48u  $ 0.16 uA from VBN
-XMBSS  BFOOT PD_N  VSS   VSS  sg13_hv_nmos w=1u   l=0.6u ng=1 ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+XMBS   BFOOT VBN   VSS   VSS  sg13_hv_nmos w=0.4u l=2u   ng=1 ad=0.136p as=0.136p pd=1.48u  ps=1.48u  $ 0.16 uA from VBN, source on VSS as in the tail
+XMBSS  VCP   PD_N  BFOOT VSS  sg13_hv_nmos w=1u   l=0.6u ng=1 ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 XMBD   VCP   VCP   VDD   VDD  sg13_hv_pmos w=0.3u l=5u   ng=1 ad=0.102p as=0.102p pd=1.28u  ps=1.28u  $ high density sets VCP
 XMBF   VCN   VCP   VDD   VDD  sg13_hv_pmos w=0.3u l=5u   ng=1 ad=0.102p as=0.102p pd=1.28u  ps=1.28u
 XMBN   VCN   VCN   TAIL  VSS  sg13_hv_nmos w=0.3u l=10u  ng=1 ad=0.102p as=0.102p pd=1.28u  ps=1.28u  $ rides on the tail node
