@@ -136,6 +136,45 @@ three inverted, and XSPICE inverters restore them. Swapping the dac_bridge
 levels instead (out_low above out_high) switched in about 2 ps and ignored
 the 2 ns edges.
 
+1.14 Park level under the column's gates
+---------------------------------------
+
+With the other 71 quads on VPARK as equivalent devices and their gates
+dark, the 3 nA replica of the first cut could not restore the line after
+sleep entry. VPARK stood at 1.17 V at release at slow_cold and at 1.01 V at
+fast_hot, so the quad's gates woke from below their working level, and the
+wake bench gave 3.30 us and 3.91 us. The line is now pulled up by a PMOS pass
+device whose gate is coupled to VPARK by 0.25 pF in sleep, and VPARK stands
+at 2.45 V and 2.25 V at release.
+
+1.15 Sense replica too slow to stop the pull-up
+-----------------------------------------------
+
+The first pull-up was driven by a current comparator: a 0.6 nA sink took
+the pass gate down, and a copy of the replica on VPARK, W=0.3u and five
+devices of L=88u, lifted it back once the line was up. At nA the 440 um
+channel answers only after about 100 us, so at tt the pass device stayed on
+and drove VPARK to 3.17 V, still rising 50 us after sleep entry. The pass
+gate also took 25 us to fall from VDD on 0.6 nA. The gate-coupled pass
+device needs no sense at all and cannot ring.
+
+1.16 Recovery of the gate-coupled pass device
+---------------------------------------------
+
+The coupled pass device returns VPARK as a diode does, at about 95 mV per
+decade of its current, so the last tens of millivolts take milliseconds.
+Holding 3 nA, VPARK stood 33 mV under its awake level 1 ms after sleep entry
+at tt and 48 mV at fast_hot. Holding 7 nA, it stands 12, 7 and 22 mV under
+at tt, slow_cold and fast_hot.
+
+1.17 Replica density of the park level
+--------------------------------------
+
+A replica at 5.5 times 100 nA (550 nA in the injection device) put VPARK
+only 11 mV above the gate of a 480 nA low-gain pixel at slow_cold, less than
+the recovery shortfall of section 1.16. The replica now runs at 5.5 times
+the 120 nA high-gain full scale (660 nA), 43 to 54 mV above that gate.
+
 2 Benches
 =========
 
@@ -229,3 +268,30 @@ step_length and run_end.
 The hold state isolates the integration nodes, and the operating point of the
 noise bench failed with a 10 TOhm shunt. A 1 TOhm shunt converges, and its
 noise current of 0.13 fA/rtHz is far below the injection current's.
+
+2.11 Junction diodes in the array include
+-----------------------------------------
+
+The amplifier drain junctions of the column's other quads were first
+modelled with the kit's antenna diodes. The transient stopped with a
+timestep too small in the corner diode of the p+ antenna model 48 us after
+sleep entry. Off MOS devices with only their drain junction carry the same
+capacitance and converge.
+
+2.12 Stand-in current on VREF
+-----------------------------
+
+The replica that sets the bright level of the column's other gates first
+returned its 100 nA to VREF, which the bench feeds through 1 kOhm. VREF
+rose by 0.1 mV, a 1 nA error in every detector shunt, and by 0.48 mV with
+the 480 nA replica. The array include now runs its stand-ins and the other
+quads' detector nodes on a copy of VREF.
+
+2.13 Sign of the detector offset
+--------------------------------
+
+A detector common terminal 1 mV below VREF raises the gate of that pixel
+instead of cutting it off, since the pixel must then inject 10 nA more into
+its shunt (gate at 2.04 V against 1.90 V at tt, dark). The pixel is cut off
+with its common terminal 1 mV above VREF, and its gate then sits at 0.54 to
+0.71 V over the corners.

@@ -25,29 +25,33 @@ XMD1 VDD VBP VDD VDD sg13_hv_pmos w=10u l=20u ng=1 ad=3.4p as=3.4p pd=20.68u ps=
 * ----------------------------------------------------------------------------
 * Park level, never switched
 * ----------------------------------------------------------------------------
-* The pass device feeds the replica on VPARK. The replica runs at about 5.5
-* times the density of the injection device at the 120 nA high-gain full
-* scale (660 nA), above the gate of a 480 nA low-gain pixel.
-XMK0 pbias VBN nk1 VSS sg13_hv_nmos w=0.5u l=20u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u    $ stack of 7 is W/L 1/280: 2.9 nA
-XMK1 nk1 VBN nk2 VSS sg13_hv_nmos w=0.5u l=20u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u      $ bias stack
-XMK2 nk2 VBN nk3 VSS sg13_hv_nmos w=0.5u l=20u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u      $ bias stack
-XMK3 nk3 VBN nk4 VSS sg13_hv_nmos w=0.5u l=20u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u      $ bias stack
-XMK4 nk4 VBN nk5 VSS sg13_hv_nmos w=0.5u l=20u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u      $ bias stack
-XMK5 nk5 VBN nk6 VSS sg13_hv_nmos w=0.5u l=20u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u      $ bias stack
-XMK6 nk6 VBN VSS VSS sg13_hv_nmos w=0.5u l=20u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u      $ bias stack
-XMUD pbias pbias VDD VDD sg13_hv_pmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   $ quarter copy of the pass device
-XMU  VPARK pgate VDD VDD sg13_hv_pmos w=2u l=0.6u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u     $ 7 nA held, 80 uA with the gate 1.2 V down
-XMR0 VPARK VPARK nr1 VSS sg13_hv_nmos w=0.3u l=60u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ stack of 2 is W/L 0.3/120 at 7 nA: 660 nA in W=2u L=10u
-XMR1 nr1 VPARK VREF VSS sg13_hv_nmos w=0.3u l=60u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u   $ replica stack
+* The pass device feeds the replica on VPARK. The replica runs at the density
+* of the injection device at 5.5 times the 120 nA high-gain full scale
+* (660 nA), above the gate of a 480 nA low-gain pixel.
+XMK0   pbias  VBN    nk1    VSS  sg13_hv_nmos w=0.5u l=20u  ng=1 ad=0.17p  as=0.17p  pd=1.68u ps=1.68u $ stack of 7 is W/L 1/280: 2.9 nA
+XMK1   nk1    VBN    nk2    VSS  sg13_hv_nmos w=0.5u l=20u  ng=1 ad=0.17p  as=0.17p  pd=1.68u ps=1.68u
+XMK2   nk2    VBN    nk3    VSS  sg13_hv_nmos w=0.5u l=20u  ng=1 ad=0.17p  as=0.17p  pd=1.68u ps=1.68u
+XMK3   nk3    VBN    nk4    VSS  sg13_hv_nmos w=0.5u l=20u  ng=1 ad=0.17p  as=0.17p  pd=1.68u ps=1.68u
+XMK4   nk4    VBN    nk5    VSS  sg13_hv_nmos w=0.5u l=20u  ng=1 ad=0.17p  as=0.17p  pd=1.68u ps=1.68u
+XMK5   nk5    VBN    nk6    VSS  sg13_hv_nmos w=0.5u l=20u  ng=1 ad=0.17p  as=0.17p  pd=1.68u ps=1.68u
+XMK6   nk6    VBN    VSS    VSS  sg13_hv_nmos w=0.5u l=20u  ng=1 ad=0.17p  as=0.17p  pd=1.68u ps=1.68u
+XMUD   pbias  pbias  VDD    VDD  sg13_hv_pmos w=0.5u l=0.6u ng=1 ad=0.17p  as=0.17p  pd=1.68u ps=1.68u $ quarter copy of the pass device
+XMU    VPARK  pgate  VDD    VDD  sg13_hv_pmos w=2u   l=0.6u ng=1 ad=0.68p  as=0.68p  pd=4.68u ps=4.68u $ 7 nA held, 80 uA with the gate 1.2 V down
 
-* While awake the pass gate is tied to the copy's gate. In sleep it floats,
-* held by the capacitor to VPARK, so the pass device works as a diode from
-* VDD to its awake operating point. The dark gates of the column pull VPARK
+* The first cut of 2 x 44u assumed the full x4 of the pass device. Its short
+* channel gives x2.5 to x3, 7 nA, and the stack is trimmed to that current.
+XMR0   VPARK  VPARK  nr1    VSS  sg13_hv_nmos w=0.3u l=60u  ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ stack of 2 is W/L 0.3/120
+XMR1   nr1    VPARK  VREF   VSS  sg13_hv_nmos w=0.3u l=60u  ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+
+* While awake the pass gate is tied to the gate of its copy. In sleep it
+* floats on the capacitor to VPARK, so the pass device works as a diode from
+* VDD back to its awake operating point. The column's dark gates pull VPARK
 * down at sleep entry, the pass gate follows and the pass device lifts the
-* whole line back to the level it left, with no loop that could ring. Only
-* p+ junctions touch the floating gate, so its leakage turns the pass
-* device off.
-XMW  pbias PD pgate VDD sg13_hv_pmos w=0.3u l=0.6u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ small, 2 mV of charge on the gate
-XCU  pgate VPARK cap_cmim w=12.86u l=12.86u                                                   $ 0.25 pF, gate follows VPARK to 97 %
+* whole line back to the level it left. A nA amplifier on this gate would
+* add a second pole to a line whose own pole sits at a few hundred hertz in
+* sleep, so none is used. Only p+ junctions touch the floating gate, and
+* their leakage turns the pass device off.
+XMW    pbias  PD     pgate  VDD  sg13_hv_pmos w=0.3u l=0.6u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ small, 2 mV of charge on the gate
+XCU    pgate  VPARK  cap_cmim w=12.86u l=12.86u                                                       $ 0.25 pF, gate follows VPARK to 97 %
 
 .ends piaq_bias

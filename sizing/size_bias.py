@@ -11,11 +11,17 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from piaq.gmid import lookup  # noqa: E402
 
-IBIAS = 1e-6             # bench reference current
-VBP_CURRENT = 5e-6       # PMOS reference leg
+IBIAS = 1e-6              # bench reference current
+VBP_CURRENT = 5e-6        # PMOS reference leg
 INJECTION_W, INJECTION_L = 2.0, 10.0
-PARK_EQUIVALENT = 100e-9  # photocurrent whose gate level VPARK copies
+HIGH_GAIN_FULL_SCALE = 120e-9
+LOW_GAIN_FULL_SCALE = 480e-9
+PARK_DENSITY_RATIO = 5.5  # replica density over the high-gain full scale
 STACK_W, STACK_L = 0.5, 20.0
+PASS_RATIO = 4            # pass device over its gate-bias copy
+PASS_W, PASS_L = 2.0, 0.6
+REPLICA_W = 0.3
+COUPLING = 0.25e-12       # capacitor from the pass gate to VPARK
 
 
 def main():
@@ -33,25 +39,36 @@ def main():
     leg_w = round(master_w * VBP_CURRENT / IBIAS, 2)
     print(f"vbp leg  W={leg_w}u L=2u  mirror of the master, x{VBP_CURRENT / IBIAS:.0f}")
 
-    # keep-alive: series stack of long devices, gates on VBN
+    # pass-device bias: series stack of long devices, gates on VBN
     for count in range(1, 13):
         ratio = (STACK_W / (STACK_L * count)) / (master_w / 2.0)
-        keep = IBIAS * ratio
-        if keep <= 3e-9:
+        bias = IBIAS * ratio
+        if bias <= 3e-9:
             break
-    print(f"keep     {count} x W={STACK_W}u L={STACK_L}u in series, "
-          f"about {keep * 1e9:.1f} nA by W/L")
+    held = PASS_RATIO * bias
+    print(f"bias     {count} x W={STACK_W}u L={STACK_L}u in series, "
+          f"about {bias * 1e9:.1f} nA by W/L")
+    print(f"pass     W={PASS_W}u L={PASS_L}u, x{PASS_RATIO} of its copy: about {held * 1e9:.1f} nA "
+          f"held in VPARK")
 
-    # replica: same density as the injection device at 100 nA
-    replica_ratio = keep / PARK_EQUIVALENT
-    replica_wl = INJECTION_W / INJECTION_L * replica_ratio
-    replica_l = 10 * round(STACK_W / replica_wl / 10)
-    print(f"replica  W={STACK_W}u L={replica_l:.0f}u   W/L {replica_wl:.4f}, "
-          f"{keep * 1e9:.1f} nA copies {PARK_EQUIVALENT * 1e9:.0f} nA in W={INJECTION_W}u L={INJECTION_L}u")
+    # replica: injection device density at 5.5 times the high-gain full scale
+    park_current = PARK_DENSITY_RATIO * HIGH_GAIN_FULL_SCALE
+    replica_wl = INJECTION_W / INJECTION_L * held / park_current
+    replica_l = REPLICA_W / replica_wl
+    print(f"replica  W={REPLICA_W}u L={replica_l:.0f}u in total, W/L {replica_wl:.5f}: "
+          f"{held * 1e9:.1f} nA copies {park_current * 1e9:.0f} nA in W={INJECTION_W}u L={INJECTION_L}u")
     for corner in ("tt", "slow_cold", "fast_hot"):
-        injection = lookup("nmos", corner, INJECTION_L, 1.2, id_per_w=PARK_EQUIVALENT / INJECTION_W)
-        print(f"  {corner:9s} gate level at {PARK_EQUIVALENT * 1e9:.0f} nA: "
-              f"VREF + {injection['vgs']:.3f} V")
+        levels = []
+        for current in (100e-9, LOW_GAIN_FULL_SCALE, park_current):
+            point = lookup("nmos", corner, INJECTION_L, 1.2, id_per_w=current / INJECTION_W)
+            levels.append(f"{current * 1e9:.0f} nA VREF + {point['vgs']:.3f} V")
+        print(f"  {corner:9s} gate levels: " + ", ".join(levels))
+
+    # pass gate follows VPARK through the capacitor at sleep entry
+    gate = lookup("pmos", "tt", PASS_L, 0.0, id_per_w=held / PASS_W)
+    gate_capacitance = gate["cgg_per_w"] * PASS_W
+    print(f"coupling {COUPLING * 1e12:.2f} pF against {gate_capacitance * 1e15:.1f} fF of pass gate: "
+          f"the gate follows VPARK to {COUPLING / (COUPLING + gate_capacitance) * 100:.0f} %")
 
 
 if __name__ == "__main__":

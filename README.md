@@ -21,7 +21,7 @@ PIAQ is a quad-share buffered direct injection (QSBDI) pixel cell and its column
                                    0.238 pF / 0.952 pF feedback by GN    |
                                               | CSAOUT                   |
                                    piaq_colbuf: PMOS follower, 35 uA --> OUT (2 pF bus)
-  IBIAS (1 uA) --> piaq_bias: VBN, VBP held in power-down, VPARK replica
+  IBIAS (1 uA) --> piaq_bias: VBN, VBP held in power-down, VPARK pull-up
 ```
 
 The channel (ip/piaq_channel.sp) has the ports below. Controls swing from 0 to VCTRL, the lower of VDD and 3.3 V, and GN high selects high gain in both the pixel and the column amplifier.
