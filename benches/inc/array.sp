@@ -2,18 +2,12 @@
 * benches/inc/array.sp    Array around one channel
 * ============================================================================
 
-* The other 71 quads of the column are lumped into a few kit devices, each
-* of 71, 142 or 284 times the width of the quad's own device. Their supply
-* is a copy of VDD, so a bench's VDD source reads the channel alone, and
-* their detectors sit on a copy of VREF, which carries only the common
-* branches' gates.
-*
-*   share    fraction of the other quads' pixels that are dark: 0, 0.5 or 1
-*   vdark    gate level of a dark pixel, cut off by its offset
-*   ibright  photocurrent of a bright pixel, whose gate level a replica sets
 .subckt piaq_array VDD VSS COL OUTBUS VBN VPARK PD PD_N VREF
 + share=1 vdark=0.5 ibright=100n
 
+* share is the fraction of the other quads' pixels that are dark (0, 0.5 or
+* 1). A dark gate sits at vdark, cut off by its offset, and a bright gate at
+* the level of a replica injection device carrying ibright.
 .param dark_a = {share > 0.25 ? 1 : 0}
 .param dark_b = {share > 0.75 ? 1 : 0}
 
@@ -28,58 +22,60 @@ Cout    OUTBUS  VSS  2p
 * ----------------------------------------------------------------------------
 * Supply and detector level of the other quads
 * ----------------------------------------------------------------------------
+* Copies, so that a bench's VDD source reads the channel alone and VREF
+* carries only the gates of the common branches.
 Esupply    supply    VSS  VDD   VSS  1
 Edetector  detector  VSS  VREF  VSS  1
 
 * ----------------------------------------------------------------------------
 * VBN: tails, tail switches and input devices of 71 quads
 * ----------------------------------------------------------------------------
-XMT    foot   VBN   VSS    VSS    sg13_hv_nmos w=568u  l=2u   ng=1 ad=193p  as=193p  pd=1184u ps=1184u $ 71 tails of 8u
-XMTS   tail   PD_N  foot   VSS    sg13_hv_nmos w=710u  l=0.6u ng=1 ad=241p  as=241p  pd=1468u ps=1468u $ 71 tail switches of 10u
-XMI    supply VREF  tail   VSS    sg13_hv_nmos w=710u  l=5u   ng=1 ad=241p  as=241p  pd=1440u ps=1440u $ 71 common-branch inputs of 10u
-XMIP   supply detector tail VSS   sg13_hv_nmos w=2840u l=5u   ng=1 ad=966p  as=966p  pd=5700u ps=5700u $ 284 pixel-branch inputs of 10u
-XMBS   bfoot  VBN   VSS    VSS    sg13_hv_nmos w=28.4u l=2u   ng=1 ad=9.66p as=9.66p pd=62.2u ps=62.2u $ 71 cascode-bias legs of 0.4u
-XMBSS  supply PD_N  bfoot  VSS    sg13_hv_nmos w=71u   l=0.6u ng=1 ad=24.1p as=24.1p pd=190u  ps=190u  $ their switches of 1u
-Cvbn   VBN    VSS   0.86p
+* Each lumped device is the quad's own device 71 or 284 times wider.
+XMT    foot    VBN       VSS    VSS  sg13_hv_nmos w=568u  l=2u   ng=1 ad=193p  as=193p  pd=1184u ps=1184u $ 71 tails of 8u
+XMTS   tail    PD_N      foot   VSS  sg13_hv_nmos w=710u  l=0.6u ng=1 ad=241p  as=241p  pd=1468u ps=1468u $ 71 tail switches of 10u
+XMI    supply  VREF      tail   VSS  sg13_hv_nmos w=710u  l=5u   ng=1 ad=241p  as=241p  pd=1440u ps=1440u $ 71 common-branch inputs of 10u
+XMIP   supply  detector  tail   VSS  sg13_hv_nmos w=2840u l=5u   ng=1 ad=966p  as=966p  pd=5700u ps=5700u $ 284 pixel-branch inputs of 10u
+XMBS   bfoot   VBN       VSS    VSS  sg13_hv_nmos w=28.4u l=2u   ng=1 ad=9.66p as=9.66p pd=62.2u ps=62.2u $ 71 cascode-bias legs of 0.4u
+XMBSS  supply  PD_N      bfoot  VSS  sg13_hv_nmos w=71u   l=0.6u ng=1 ad=24.1p as=24.1p pd=190u  ps=190u  $ their switches of 1u
+Cvbn   VBN     VSS       0.86p
 
 * ----------------------------------------------------------------------------
 * VPARK: 284 injection gates behind their park switches
 * ----------------------------------------------------------------------------
 * Two halves of 142 gates, each dark or bright as the share sets. Each gate
-* carries its injection device with the drain settled to the source, its
-* MOS compensation capacitor, the drains of its amplifier branch and 8 fF
-* of wire. The line adds 4.3 mm of wire.
-XMKA   gate_a PD_N  VPARK  supply sg13_hv_pmos w=85.2u l=0.6u ng=1 ad=29p   as=29p   pd=267u  ps=267u  $ 142 park switches of 0.6u
-XMKB   gate_b PD_N  VPARK  supply sg13_hv_pmos w=85.2u l=0.6u ng=1 ad=29p   as=29p   pd=267u  ps=267u
-XMJA   detector gate_a detector VSS    sg13_hv_nmos w=284u  l=10u  ng=1 ad=96.6p as=96.6p pd=664u  ps=664u  $ 142 injection devices of 2u
-XMJB   detector gate_b detector VSS    sg13_hv_nmos w=284u  l=10u  ng=1 ad=96.6p as=96.6p pd=664u  ps=664u
-XMCA   VSS    gate_a VSS   VSS    sg13_hv_nmos w=1136u l=8u   ng=1 ad=386p  as=386p  pd=2369u ps=2369u $ 142 compensation capacitors of 8u
-XMCB   VSS    gate_b VSS   VSS    sg13_hv_nmos w=1136u l=8u   ng=1 ad=386p  as=386p  pd=2369u ps=2369u
-XMQA   gate_a VSS   VSS    VSS    sg13_hv_nmos w=568u  l=1u   ng=1 ad=193p  as=0     pd=1232u ps=0     $ 142 cascode drains, off
-XMQB   gate_b VSS   VSS    VSS    sg13_hv_nmos w=568u  l=1u   ng=1 ad=193p  as=0     pd=1232u ps=0
-XMUA   gate_a supply supply supply sg13_hv_pmos w=85.2u l=1u  ng=1 ad=29p   as=0     pd=267u  ps=0     $ 142 cut-switch drains, off
-XMUB   gate_b supply supply supply sg13_hv_pmos w=85.2u l=1u  ng=1 ad=29p   as=0     pd=267u  ps=0
-Cwa    gate_a VSS   1.14p
-Cwb    gate_b VSS   1.14p
-Cvpark VPARK  VSS   0.86p
+* carries its injection device with the drain settled to the source, its MOS
+* compensation capacitor, the drains of its amplifier branch and 8 fF of
+* wire. The line adds 4.3 mm of wire.
+XMKA   gate_a  PD_N      VPARK     supply  sg13_hv_pmos w=85.2u l=0.6u ng=1 ad=29p   as=29p   pd=267u  ps=267u  $ 142 park switches of 0.6u
+XMKB   gate_b  PD_N      VPARK     supply  sg13_hv_pmos w=85.2u l=0.6u ng=1 ad=29p   as=29p   pd=267u  ps=267u
+XMJA   detector gate_a   detector  VSS     sg13_hv_nmos w=284u  l=10u  ng=1 ad=96.6p as=96.6p pd=664u  ps=664u  $ 142 injection devices of 2u
+XMJB   detector gate_b   detector  VSS     sg13_hv_nmos w=284u  l=10u  ng=1 ad=96.6p as=96.6p pd=664u  ps=664u
+XMCA   VSS     gate_a    VSS       VSS     sg13_hv_nmos w=1136u l=8u   ng=1 ad=386p  as=386p  pd=2369u ps=2369u $ 142 compensation capacitors of 8u
+XMCB   VSS     gate_b    VSS       VSS     sg13_hv_nmos w=1136u l=8u   ng=1 ad=386p  as=386p  pd=2369u ps=2369u
+XMQA   gate_a  VSS       VSS       VSS     sg13_hv_nmos w=568u  l=1u   ng=1 ad=193p  as=0     pd=1232u ps=0     $ 142 cascode drains, off
+XMQB   gate_b  VSS       VSS       VSS     sg13_hv_nmos w=568u  l=1u   ng=1 ad=193p  as=0     pd=1232u ps=0
+XMUA   gate_a  supply    supply    supply  sg13_hv_pmos w=85.2u l=1u   ng=1 ad=29p   as=0     pd=267u  ps=0     $ 142 cut-switch drains, off
+XMUB   gate_b  supply    supply    supply  sg13_hv_pmos w=85.2u l=1u   ng=1 ad=29p   as=0     pd=267u  ps=0
+Cwa    gate_a  VSS       1.14p
+Cwb    gate_b  VSS       1.14p
+Cvpark VPARK   VSS       0.86p
 
 * ----------------------------------------------------------------------------
 * Stand-in for the other quads' amplifiers
 * ----------------------------------------------------------------------------
-* While awake each half is held at its level, a bright half at the gate
-* level of a replica injection device, and let go in sleep. The 4 kOhm
-* slows the stand-in to the slew of the quads' own outputs.
-Ibright  supply  bright  {ibright}
-XMR      bright  bright  detector  VSS  sg13_hv_nmos w=2u l=10u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ injection replica
-Ea       level_a  dark_a_level  bright  VSS  {1 - dark_a}
-Va       dark_a_level  VSS  {dark_a * vdark}
-Eb       level_b  dark_b_level  bright  VSS  {1 - dark_b}
-Vb       dark_b_level  VSS  {dark_b * vdark}
-Ra       level_a  drive_a  4k
-Rb       level_b  drive_b  4k
-XMSNA    drive_a  PD_N  gate_a  VSS     sg13_hv_nmos w=20u l=0.6u ng=1 ad=6.8p as=6.8p pd=40.7u ps=40.7u $ stand-in switch
-XMSPA    drive_a  PD    gate_a  supply  sg13_hv_pmos w=20u l=0.6u ng=1 ad=6.8p as=6.8p pd=40.7u ps=40.7u
-XMSNB    drive_b  PD_N  gate_b  VSS     sg13_hv_nmos w=20u l=0.6u ng=1 ad=6.8p as=6.8p pd=40.7u ps=40.7u
-XMSPB    drive_b  PD    gate_b  supply  sg13_hv_pmos w=20u l=0.6u ng=1 ad=6.8p as=6.8p pd=40.7u ps=40.7u
+* Each half is held at its level while awake and let go in sleep. The
+* 4 kOhm slows the stand-in to the slew of the quads' own outputs.
+Ibright  supply        bright        {ibright}
+XMR      bright        bright        detector  VSS  sg13_hv_nmos w=2u l=10u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ injection replica
+Ea       level_a       dark_a_level  bright    VSS  {1 - dark_a}
+Va       dark_a_level  VSS           {dark_a * vdark}
+Eb       level_b       dark_b_level  bright    VSS  {1 - dark_b}
+Vb       dark_b_level  VSS           {dark_b * vdark}
+Ra       level_a       drive_a       4k
+Rb       level_b       drive_b       4k
+XMSNA    drive_a       PD_N          gate_a    VSS     sg13_hv_nmos w=20u l=0.6u ng=1 ad=6.8p as=6.8p pd=40.7u ps=40.7u $ stand-in switch
+XMSPA    drive_a       PD            gate_a    supply  sg13_hv_pmos w=20u l=0.6u ng=1 ad=6.8p as=6.8p pd=40.7u ps=40.7u
+XMSNB    drive_b       PD_N          gate_b    VSS     sg13_hv_nmos w=20u l=0.6u ng=1 ad=6.8p as=6.8p pd=40.7u ps=40.7u
+XMSPB    drive_b       PD            gate_b    supply  sg13_hv_pmos w=20u l=0.6u ng=1 ad=6.8p as=6.8p pd=40.7u ps=40.7u
 
 .ends piaq_array
