@@ -40,8 +40,10 @@ XMU    VPARK  pgate  VDD    VDD  sg13_hv_pmos w=2u   l=0.6u ng=1 ad=0.68p  as=0.
 
 * The first cut of 2 x 44u assumed the full x4 of the pass device. Its short
 * channel gives x2.5 to x3, 7 nA, and the stack is trimmed to that current.
-XMR0   VPARK  VPARK  nr1    VSS  sg13_hv_nmos w=0.3u l=60u  ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ stack of 2 is W/L 0.3/120
-XMR1   nr1    VPARK  VREF   VSS  sg13_hv_nmos w=0.3u l=60u  ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* One long device, not a stack: the inner node of a stack has almost no
+* capacitance, and at the wake edge the partitioned gate charge lifted it to
+* 6.5 V at slow_cold.
+XMR    VPARK  VPARK  VREF   VSS  sg13_hv_nmos w=0.3u l=120u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ W/L 0.3/120
 
 * While awake the pass gate is tied to the gate of its copy. In sleep it
 * floats on the capacitor to VPARK, so the pass device works as a diode from
