@@ -8,12 +8,13 @@ SIGNOFF ?= signoff
 CORNER  ?= tt
 BENCH   ?= frame
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+QUAD_GDS := build/layout/piaq_quad.gds
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv tables sizes cosim bench frame-plot test signoff check clean
+.PHONY: all venv tables sizes cosim layout bench frame-plot test signoff check clean
 
-all: venv tables cosim
+all: venv tables cosim $(QUAD_GDS)
 
 include mk/cosim.mk
 
@@ -41,6 +42,18 @@ build/gmid/nmos_tt.csv: sizing/gmid_sweep.py signoff/piaq.limits.toml | venv
 
 sizes: tables
 	@for script in sizing/size_*.py; do echo "== $$script"; $(PYTHON) $$script || exit 1; done
+
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+# The GDS is built, never committed; the picture is committed.
+layout: $(QUAD_GDS) doc/plots/quad_layout.png
+
+$(QUAD_GDS): layout/piaq_quad.py $(VENV)/installed
+	$(PYTHON) layout/piaq_quad.py $@
+
+doc/plots/quad_layout.png: doc/plot_layout.py $(QUAD_GDS)
+	$(PYTHON) doc/plot_layout.py $(QUAD_GDS) $@
 
 # ----------------------------------------------------------------------------
 # Benches

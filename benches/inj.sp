@@ -4,6 +4,7 @@ PIAQ inj: injection efficiency of the four pixels of one quad
 * ============================================================================
 
 .include $ROOT/ip/piaq_quad.sp
+.include $ROOT/ip/piaq_bias.sp
 .include $ROOT/benches/inc/detector.sp
 .include $ROOT/benches/inc/array.sp
 
