@@ -4,6 +4,7 @@
 # ============================================================================
 """usage: piaq_quad.py OUT_GDS"""
 
+import math
 import os
 import sys
 import tempfile
@@ -14,7 +15,6 @@ import gdstk
 # ----------------------------------------------------------------------------
 # Layers
 # ----------------------------------------------------------------------------
-ACTIV    = (1, 0)
 POLY     = (5, 0)
 CONT     = (6, 0)
 PSD      = (14, 0)
@@ -30,7 +30,6 @@ BOUNDARY = (189, 0)
 CUT_SIZE = {1: 0.19, 2: 0.19, 3: 0.19, 4: 0.19, 5: 0.42}
 PAD      = {1: 0.30, 2: 0.38, 3: 0.38, 4: 0.38, 5: 0.62, 6: 1.64}
 WIRE     = 0.20
-TRACK    = 0.60
 
 # ----------------------------------------------------------------------------
 # Device sizes (um): kind, w, l, and the units each is drawn as
@@ -40,8 +39,10 @@ TRACK    = 0.60
 SIZES = {
     "XMT":   ("nmosHV", 8.0,  2.0,  2),
     "XMTS":  ("nmosHV", 10.0, 0.6,  2),
+    "XMI0":  ("nmosHV", 10.0, 5.0,  2),
     "XMI":   ("nmosHV", 10.0, 5.0,  2),
     "XMC":   ("nmosHV", 4.0,  1.0,  1),
+    "XMP0":  ("pmosHV", 4.0,  5.0,  2),
     "XMP":   ("pmosHV", 4.0,  5.0,  2),
     "XMH":   ("pmosHV", 0.3,  5.0,  1),
     "XMQ":   ("pmosHV", 2.0,  1.0,  1),
@@ -62,13 +63,21 @@ SIZES = {
     "XMGR":  ("pmosHV", 0.6,  0.6,  1),
     "XMSEL": ("nmosHV", 4.0,  0.6,  2),
 }
-CAP_UNIT   = 12.86      # one 0.25 pF cmim square; the gain capacitor is three
-GAIN_UNITS = 3
+CAP_UNIT = 12.86        # one 0.25 pF cmim square; each gain capacitor is three
 
 
 def unit(name):
     kind, w, l, units = SIZES[name]
     return kind, snap(w / units), l
+
+
+def array_unit(device, rows, branch):
+    """One unit of a common-centroid branch. Its units must be those that the rows hold."""
+    name = device + "0" if branch in "0d" else device
+    count = sum(row.count(branch) for row in rows) if branch != "d" else SIZES[name][3]
+    if count != SIZES[name][3]:
+        raise SystemExit(f"piaq_quad: {device}{branch} has {SIZES[name][3]} units in SIZES and {count} in its rows")
+    return unit(name)
 
 
 # ----------------------------------------------------------------------------
@@ -90,11 +99,34 @@ MIRROR_Y     = (40.8, 44.4)
 ROW_TRACKS   = ("TAIL", "D0", "D1", "D2", "D3", "D4", "VSS")
 GATE_TRACKS  = {"DET3": 18.75, "DET4": 19.35, "VREF": 19.95, "DET2": 20.55, "DET1": 21.15}
 DET_X        = 10.35                    # left pixels; the right ones mirror it
+GATE_RISER_X = (5.04, 54.96)            # pixel gate lines up to the cascodes, left and right
 
-# cascodes, left to right, with their source and drain strips
+PTAP_X       = (7.3, 51.6)
+VREF_LABEL_X = 4.0
+VSS_STRAP_Y  = 20.0                     # amplifier ties to the right edge column
+
+# tail and its switch from TAIL down to VSS, and the cascode bias leg from
+# VCP down to VSS, each listed left to right with its gate
+TAIL_STACK   = (("XMT", "VBN"), ("XMTS", "PD_N"))
+BIAS_STACK   = (("XMBS", "VBN"), ("XMBSS", "PD_N"))
+TAIL_X       = 53.0
+TAIL_RISER_X = 52.45
+BIAS_Y       = 28.6
+STACK_GAP    = 0.52
+
+# NMOS cascodes, each drain under its PMOS chain, and the VCN diode
 CASCODE_ORDER = "13024"
+CASCODE_X     = {"1": 13.06, "3": 18.66, "0": 26.36, "2": 32.46, "4": 38.06}
 CASCODE_Y     = 27.6
-LOAD_Y        = 33.0                    # PMOS cascodes, switches and bias
+BIAS_DIODE_X  = 40.2
+
+# PMOS cascode, load switch and park switch of each pixel branch, and the
+# shared branch's cascode, hold switch and the cascode bias
+LOAD_Y        = 33.0
+LOAD_CHAINS   = {"1": 10.9, "3": 16.5, "2": 30.3, "4": 35.9}
+LOAD_OTHERS   = (("XMH", 22.1, ("NG", "PD", "N0")), ("XMQ0", 28.0, ("N0", "VCP", "S0")),
+                 ("XMBF", 41.5, ("VCN", "VCP", "VDD")), ("XMBD", 47.45, ("VDD", "VCP", "VCP")))
+NTAP_X        = (6.8, 52.0)
 LOAD_TRACKS   = {"VCP": 35.9, "PD": 36.5, "PD_N": 37.1, "S0": 37.7, "S1": 38.3, "S2": 38.9,
                  "S3": 39.5, "S4": 40.1}
 VCN_BAR       = (31.8, 32.1)
@@ -213,8 +245,7 @@ class Quad:
         self.kit = Kit()
         self.cell = gdstk.Cell("piaq_quad")
         self.devices = {}
-        self.shapes = []        # (net, layer, x0, y0, x1, y1), for checks
-        self.labels = []
+        self.shapes = []        # (net, layer, x0, y0, x1, y1)
 
     # shapes
     def rect(self, layer, x0, y0, x1, y1, net=None):
@@ -243,7 +274,6 @@ class Quad:
     def label(self, level, x, y, net):
         self.square((METAL[level][0], PIN), x, y, 0.2, net)
         self.cell.add(gdstk.Label(net, (snap(x), snap(y)), layer=METAL[level][0], texttype=TEXT))
-        self.labels.append((net, level, x, y))
 
     # devices
     def mos(self, name, kind, w, l, x, y, nets, flip_x=False, flip_y=False, head="top", head_at=0.5):
@@ -285,7 +315,7 @@ class Quad:
         made = self.kit.cells()
         for name, (unit, pcell) in self.devices.items():
             flip_x, flip_y = unit.sx < 0, unit.sy < 0
-            rotation = 3.141592653589793 if flip_x else 0
+            rotation = math.pi if flip_x else 0
             self.cell.add(gdstk.Reference(made[pcell], (unit.x, unit.y), rotation=rotation, x_reflection=flip_x != flip_y))
         return [cell for cell in made.values()]
 
@@ -338,7 +368,6 @@ class Quad:
             self.hwire(1, y0, x0, x1, net, width)
         else:
             self.vwire(1, x0, y0, y1, net, width)
-
 
     def foot(self, name, side, y):
         """A strip carried on Metal1 past the end of its device to y."""
@@ -433,12 +462,12 @@ def pixel(q, f, riser_u):
     q.join("D" + n, 2, joined["D" + n] + [q.pin("XMINJ" + n, "b", f.y(2.6))], y=trunk["D"])
     q.join("X" + n, 2, joined["X" + n], y=trunk["X"], reach=[f.x(ISLAND_X[0])])
     q.join("XG" + n, 2, joined["XG" + n], y=trunk["XG"], reach=[f.x(riser_u)])
-    q.join("GATE" + n, 2, [q.pin("XMCMP" + n, "g"), q.pin("XMINJ" + n, "g")], y=trunk["GATE"])
+    riser = GATE_RISER_X[f.sx < 0]
+    q.join("GATE" + n, 2, [q.pin("XMCMP" + n, "g"), q.pin("XMINJ" + n, "g")], y=trunk["GATE"], reach=[riser])
     for point in joined["COL"]:
         q.stub("COL", point, 4, f.y(PIXEL_LINES["COL"]), True)
     for point in joined["VRST"]:
         q.stub("VRST", point, 4, f.y(PIXEL_LINES["VRST"]), True)
-    return q.pin("XMINJ" + n, "a", f.y(2.6))
 
 
 # ----------------------------------------------------------------------------
@@ -449,12 +478,11 @@ def array_x(j):
 
 
 def input_array(q):
-    kind, w, l = unit("XMI")
     spans = defaultdict(list)
     for r, (pattern, y) in enumerate(zip(INPUT_ROWS, INPUT_Y)):
-        tracks = {net: snap(y + 0.4 + 0.6 * i) for i, net in enumerate(ROW_TRACKS)}
         for j, branch in enumerate(pattern):
             x = array_x(j)
+            kind, w, l = array_unit("XMI", INPUT_ROWS, branch)
             if branch == "d":
                 name = f"XMID{r}{j}"
                 q.mos(name, kind, w, l, x, y, ("VSS", "VSS", "VSS"), head="top" if r == 0 else "bottom",
@@ -462,7 +490,7 @@ def input_array(q):
                 q.tie(name, "a")
                 nets = ("VSS", "VSS")
             else:
-                name = f"XMI{branch}{'AB'[r]}"
+                name = f"XMI{branch}{'AB'[r]}{j}"
                 gate = "VREF" if branch == "0" else "DET" + branch
                 q.mos(name, kind, w, l, x, y, ("TAIL", gate, "D" + branch),
                       head="top" if r == 0 else "bottom", head_at=0.3 if r == 0 else 0.5)
@@ -471,93 +499,102 @@ def input_array(q):
                 nets = ("TAIL", "D" + branch)
             for side, net in zip("ab", nets):
                 sx, _, _ = q.devices[name][0].strip(side)
-                q.via(sx, tracks[net], 1, 2, net)
+                q.via(sx, track(r, net), 1, 2, net)
                 spans[r, net].append(sx)
     return spans
+
+
+def track(r, net):
+    return snap(INPUT_Y[r] + 0.4 + 0.6 * ROW_TRACKS.index(net))
+
+
+def stack(q, prefix, devices, x, y, ends, head):
+    """Devices in series left to right, from ends[0] to ends[1], joined by Metal1 bars."""
+    nets = [ends[0]] + [f"{devices[0][0]}_{n}" for n in range(1, len(devices))] + [ends[1]]
+    names, bars = [], []
+    for n, (device, gate) in enumerate(devices):
+        kind, w, l = unit(device)
+        name = f"{device}{prefix}"
+        q.mos(name, kind, w, l, x, y, (nets[n], gate, nets[n + 1]), head=head)
+        if n:
+            left = q.pin(names[-1], "b", y + min(w, unit(devices[n - 1][0])[1]) / 2)
+            right = q.pin(name, "a", left[1])
+            q.bar(nets[n], left, right)
+            bars.append(middle(left, right))
+        names.append(name)
+        x = snap(x + l + 0.68 + STACK_GAP)
+    return names, bars
 
 
 def amplifier(q):
     spans = input_array(q)
 
     # substrate ties beside the input rows
-    for x in (7.3, 51.6):
-        q.tap(f"PTAP{x:g}", "ptap1", x, INPUT_Y[0], 0.78, 14.1, "VSS")
-        for r, y in enumerate(INPUT_Y):
-            track = snap(y + 0.4 + 0.6 * ROW_TRACKS.index("VSS"))
-            q.via(x + 0.39, track, 1, 2, "VSS")
+    for x in PTAP_X:
+        q.tap(f"PTAP{x:g}", "ptap1", x, INPUT_Y[0], 0.78, INPUT_Y[1] + 5.0 - INPUT_Y[0], "VSS")
+        for r in range(2):
+            q.via(x + 0.39, track(r, "VSS"), 1, 2, "VSS")
             spans[r, "VSS"].append(x + 0.39)
 
-    # tail, its switch and the cascode bias leg
-    kind, w, l = unit("XMT")
-    q.mos("XMTB", kind, w, l, 53.0, INPUT_Y[0], ("TAIL", "VBN", "FOOT"))
-    q.mos("XMTA", kind, w, l, 53.0, INPUT_Y[1], ("TAIL", "VBN", "FOOT"), head="bottom")
-    kind, w, l = unit("XMTS")
-    q.mos("XMTSB", kind, w, l, 56.2, INPUT_Y[0], ("FOOT", "PD_N", "VSS"))
-    q.mos("XMTSA", kind, w, l, 56.2, INPUT_Y[1], ("FOOT", "PD_N", "VSS"), head="bottom")
-    q.mos("XMBS", *unit("XMBS"), 52.83, 28.6, ("VCP", "VBN", "BFOOT"), head="bottom", head_at=0.585)
-    q.mos("XMBSS", *unit("XMBSS"), 56.2, 28.6, ("BFOOT", "PD_N", "VSS"), head="bottom")
-    for r, y in enumerate(INPUT_Y):
-        spans[r, "TAIL"].append(53.15)
-        q.via(53.15, snap(y + 0.4), 1, 2, "TAIL")
-        q.bar("FOOT", (55.53, y + 2.0, 1), (56.35, y + 2.0, 1))
-    q.via(53.15, 13.3, 2, 3, "TAIL")
-    q.via(53.15, 22.4, 2, 3, "TAIL")
-    q.vwire(3, 53.15, 13.3, 22.4, "TAIL")
-    q.join("FOOT", 3, [(55.94, 14.9, 1), (55.94, 24.0, 1)], x=55.94)
-    q.join("VBN", 3, [q.pin("XMTB", "g"), q.pin("XMTA", "g"), q.pin("XMBS", "g")], x=54.34)
-    q.bar("BFOOT", (55.36, 28.8, 1), (56.35, 28.8, 1))
-    for name, y in (("XMTSB", 15.4), ("XMTSA", 24.5), ("XMBSS", 29.1)):
-        q.stub("VSS", q.pin(name, "b", y), 3, EDGE_RIGHT["VSS"], False)
+    # tail and its switch, one stack beside each input row
+    made = [stack(q, "AB"[r], TAIL_STACK, TAIL_X, y, ("TAIL", "VSS"), "top" if r == 0 else "bottom")
+            for r, y in enumerate(INPUT_Y)]
+    rows = [names for names, _ in made]
+    tail = [q.pin(row[0], "a", track(r, "TAIL")) for r, row in enumerate(rows)]
+    for r, point in enumerate(tail):
+        q.via(*point, 2, "TAIL")
+        spans[r, "TAIL"].append(point[0])
+    q.join("TAIL", 3, [(TAIL_RISER_X, y, 2) for _, y, _ in tail], x=TAIL_RISER_X)
+    for n in range(len(TAIL_STACK) - 1):
+        points = [bars[n] for _, bars in made]
+        q.join(q.devices[rows[0][n]][0].nets[2], 3, points, x=points[0][0])
+    for r, row in enumerate(rows):
+        q.stub("VSS", q.pin(row[-1], "b", track(r, "TAIL") + 2.1), 3, EDGE_RIGHT["VSS"], False)
 
-    # cascodes over the input rows
+    # cascodes over the input rows, the bias diode beside them
     kind, w, l = unit("XMC")
-    cascode_x = {"1": 13.06, "3": 18.66, "0": 26.36, "2": 32.46, "4": 38.06}
     for k in CASCODE_ORDER:
         name = f"XMC{k}"
         drain = "N0" if k == "0" else "GATE" + k
-        q.mos(name, kind, w, l, cascode_x[k], CASCODE_Y, ("D" + k, "VCN", drain))
-        source = q.pin(name, "a", 28.2)
-        rows = [(source[0], snap(y + 0.4 + 0.6 * ROW_TRACKS.index("D" + k)), 2) for y in INPUT_Y]
+        q.mos(name, kind, w, l, CASCODE_X[k], CASCODE_Y, ("D" + k, "VCN", drain))
+        source = q.pin(name, "a", CASCODE_Y + 0.6)
         q.via(*source, 3, "D" + k)
-        q.vwire(3, source[0], rows[0][1], source[1], "D" + k)
-        for r, point in enumerate(rows):
-            q.via(point[0], point[1], 2, 3, "D" + k)
-            spans[r, "D" + k].append(point[0])
-    q.mos("XMBN", *unit("XMBN"), 40.2, 31.3, ("VCN", "VCN", "TAIL"))
-    q.rect(METAL[1], 40.27, 31.5, 40.43, 31.9, "VCN")
-    q.join("TAIL", 3, [q.pin("XMBN", "b")], x=50.73, reach=[22.4])
-    q.via(50.73, 22.4, 2, 3, "TAIL")
+        q.vwire(3, source[0], track(0, "D" + k), source[1], "D" + k)
+        for r in range(2):
+            q.via(source[0], track(r, "D" + k), 2, 3, "D" + k)
+            spans[r, "D" + k].append(source[0])
+    diode = q.mos("XMBN", *unit("XMBN"), BIAS_DIODE_X, CASCODE_Y + w - 0.3, ("VCN", "VCN", "TAIL"))
+    x, _, top = diode.strip("a")
+    q.rect(METAL[1], x - 0.08, top - 0.1, x + 0.08, VCN_BAR[0] + 0.1, "VCN")
+    source = q.pin("XMBN", "b")
+    q.join("TAIL", 3, [source, (source[0], track(1, "TAIL"), 2)], x=source[0])
     heads = [q.pin(f"XMC{k}", "g") for k in CASCODE_ORDER] + [q.pin("XMBN", "g")]
     q.rect(METAL[1], min(p[0] for p in heads) - 0.15, VCN_BAR[0], max(p[0] for p in heads) + 0.15, VCN_BAR[1], "VCN")
 
     # row tracks
-    for r, y in enumerate(INPUT_Y):
-        for i, net in enumerate(ROW_TRACKS):
+    for r in range(2):
+        for net in ROW_TRACKS:
             if spans[r, net]:
-                q.hwire(2, snap(y + 0.4 + 0.6 * i), min(spans[r, net]), max(spans[r, net]), net)
+                q.hwire(2, track(r, net), min(spans[r, net]), max(spans[r, net]), net)
 
     # gate tracks, with the detector inputs from the pixels
     for net, y in GATE_TRACKS.items():
-        xs = spans[net] + ([4.0] if net == "VREF" else [])
+        xs = spans[net] + ([VREF_LABEL_X] if net == "VREF" else [])
         if net.startswith("DET"):
             xs.append(DET_X if net in ("DET1", "DET3") else QUAD - DET_X)
         q.hwire(2, y, min(xs), max(xs), net)
-    return spans
 
 
 def loads(q):
-    """PMOS cascodes, load switches, park switches and cascode bias, then the mirror rows."""
-    chains = {"1": 10.9, "3": 16.5, "2": 30.3, "4": 35.9}
+    """PMOS cascodes, load switches, park switches and the cascode bias, then the mirror rows."""
     y = LOAD_Y
     foot = y - 0.45
-    for k, x in chains.items():
+    for k, x in LOAD_CHAINS.items():
         q.mos(f"XMQ{k}", *unit("XMQ"), x, y, (f"S{k}", "VCP", f"R{k}"))
         q.mos(f"XMS{k}", *unit("XMS"), x + 1.9, y, (f"R{k}", "PD", f"GATE{k}"))
         q.mos(f"XMK{k}", *unit("XMK"), x + 3.8, y, (f"GATE{k}", "PD_N", "VPARK"))
-    q.mos("XMH", *unit("XMH"), 22.1, y, ("NG", "PD", "N0"))
-    q.mos("XMQ0", *unit("XMQ"), 28.0, y, ("N0", "VCP", "S0"))
-    q.mos("XMBF", *unit("XMBF"), 41.5, y, ("VCN", "VCP", "VDD"))
-    q.mos("XMBD", *unit("XMBD"), 47.45, y, ("VDD", "VCP", "VCP"))
+    for name, x, nets in LOAD_OTHERS:
+        q.mos(name, *unit(name.rstrip("0123456789")), x, y, nets)
 
     # strips that meet below the row
     def pair(net, left, right):
@@ -566,79 +603,98 @@ def loads(q):
         return middle(a, b)
 
     gates = defaultdict(list)
-    for k in chains:
+    parks = []
+    for k in LOAD_CHAINS:
         pair(f"R{k}", f"XMQ{k}", f"XMS{k}")
         out = pair(f"GATE{k}", f"XMS{k}", f"XMK{k}")
         q.join(f"GATE{k}", 3, [out, (out[0], GATE_JOG[k], 1)], x=out[0])
-        q.stub("VPARK", q.foot(f"XMK{k}", "b", foot), 2, VPARK_Y, True)
+        park = q.foot(f"XMK{k}", "b", foot)
+        q.stub("VPARK", park, 2, VPARK_Y, True)
+        parks.append(park[0])
         gates["VCP"].append(q.pin(f"XMQ{k}", "g"))
         gates["PD"].append(q.pin(f"XMS{k}", "g"))
         gates["PD_N"].append(q.pin(f"XMK{k}", "g"))
         q.stub(f"S{k}", q.pin(f"XMQ{k}", "a", y + 1.0), 2, LOAD_TRACKS[f"S{k}"], True)
     n0 = pair("N0", "XMH", "XMQ0")
-    q.join("N0", 3, [n0, (n0[0], 30.8, 1)], x=n0[0])
+    q.join("N0", 3, [n0, (n0[0], GATE_JOG["1"], 1)], x=n0[0])
     q.stub("S0", q.pin("XMQ0", "b", y + 1.0), 2, LOAD_TRACKS["S0"], True)
     vdd = pair("VDD", "XMBF", "XMBD")
     q.stub("VCN", q.foot("XMBF", "a", foot), 1, snap(sum(VCN_BAR) / 2), True)
     gates["VCP"] += [q.pin("XMQ0", "g"), q.pin("XMBF", "g"), q.pin("XMBD", "g")]
     gates["PD"].append(q.pin("XMH", "g"))
-    q.join("VCP", 3, [q.pin("XMBS", "a", 28.8), q.pin("XMBD", "b", y + 0.15)], x=52.98,
-           reach=[LOAD_TRACKS["VCP"]])
-    q.via(52.98, LOAD_TRACKS["VCP"], 2, 3, "VCP")
-    q.join("PD_N", 3, [q.pin("XMTSB", "g"), q.pin("XMTSA", "g"), q.pin("XMBSS", "g")], x=56.84,
-           reach=[LOAD_TRACKS["PD_N"]])
-    q.via(56.84, LOAD_TRACKS["PD_N"], 2, 3, "PD_N")
+    q.hwire(2, VPARK_Y, min(parks), max(parks), "VPARK")
+    q.rect(PSD, LOAD_CHAINS["1"] - 0.18, y - 0.4, q.devices["XMBD"][0].box()[2] + 0.18, y + 2.4)
+
+    # cascode bias leg under the diode's drain, so one riser carries VCP
+    riser = q.pin("XMBD", "b", y + 0.15)
+    legs = stack(q, "C", BIAS_STACK, snap(riser[0] - 0.15), BIAS_Y, ("VCP", "VSS"), "bottom")[0]
+    q.join("VCP", 3, [q.pin(legs[0], "a"), riser], x=riser[0], reach=[LOAD_TRACKS["VCP"]])
+    q.via(riser[0], LOAD_TRACKS["VCP"], 2, 3, "VCP")
+    q.stub("VSS", q.pin(legs[-1], "b", BIAS_Y + 0.5), 3, EDGE_RIGHT["VSS"], False)
+
+    # tail and leg gates on risers beside the stacks
+    for device, gate in TAIL_STACK:
+        heads = [q.pin(f"{device}{r}", "g") for r in "AB"]
+        leg = [name for name in legs if q.devices[name][0].nets[1] == gate]
+        x = heads[0][0]
+        reach = [LOAD_TRACKS[gate]] if gate in LOAD_TRACKS else []
+        for name in leg:
+            point = q.pin(name, "g")
+            if abs(point[0] - x) > 1e-6:
+                q.via(*point, 2, gate)
+                q.hwire(2, point[1], point[0], x, gate)
+                point = (x, point[1], 2)
+            heads.append(point)
+        q.join(gate, 3, heads, x=x, reach=reach)
+        if gate == "VBN":
+            q.label(3, x, snap((heads[0][1] + heads[1][1]) / 2), gate)
+        if reach:
+            q.via(x, reach[0], 2, 3, gate)
+            gates[gate].append((x, reach[0], 2))
     for net, points in gates.items():
-        extra = {"VCP": [52.98], "PD_N": [56.84], "PD": []}[net]
-        q.join(net, 2, points, y=LOAD_TRACKS[net], reach=extra)
-    q.hwire(2, VPARK_Y, 15.83, 40.83, "VPARK")
-    q.rect(PSD, 10.72, y - 0.4, 53.31, y + 2.4)
+        q.join(net, 2, [p for p in points if p[2] == 1], y=LOAD_TRACKS[net], reach=[p[0] for p in points] + [riser[0]] * (net == "VCP"))
 
     # mirror rows, the upper one turned round so its drains fall between
-    kind, w, l = unit("XMP")
+    kind, w, l = unit("XMP0")
     drains = defaultdict(list)
     heads = []
     for r, (pattern, row_y) in enumerate(zip(MIRROR_ROWS, MIRROR_Y)):
         flip = r == 1
-        rail = snap(row_y + (0.5 if r == 0 else 0.5))
-        tap_y = snap(row_y + (1.5 if r == 0 else 1.5))
-        xs = []
+        rail = snap(row_y + 0.5)
         for j, branch in enumerate(pattern):
+            kind, w, l = array_unit("XMP", MIRROR_ROWS, branch)
             x = array_x(j) + (l + 0.68 if flip else 0)
+            head = "top" if r == 0 else "bottom"
             if branch == "d":
                 name = f"XMPD{r}{j}"
-                q.mos(name, kind, w, l, x, row_y, ("VDD", "VDD", "VDD"), flip_x=flip,
-                      head="top" if r == 0 else "bottom", head_at=0.06)
+                q.mos(name, kind, w, l, x, row_y, ("VDD", "VDD", "VDD"), flip_x=flip, head=head, head_at=0.06)
                 q.tie(name, "a")
                 sides = ("a", "b")
             else:
-                name = f"XMP{branch}{'AB'[r]}"
-                q.mos(name, kind, w, l, x, row_y, ("VDD", "NG", f"S{branch}"), flip_x=flip,
-                      head="top" if r == 0 else "bottom")
+                name = f"XMP{branch}{'AB'[r]}{j}"
+                q.mos(name, kind, w, l, x, row_y, ("VDD", "NG", f"S{branch}"), flip_x=flip, head=head)
                 heads.append(q.pin(name, "g"))
-                point = q.pin(name, "b", tap_y)
+                point = q.pin(name, "b", row_y + 1.5)
                 q.stub(f"S{branch}", point, 2, LOAD_TRACKS[f"S{branch}"], True)
                 drains[f"S{branch}"].append(point[0])
                 sides = ("a",)
             for side in sides:
-                sx = q.devices[name][0].strip(side)[0]
-                q.via(sx, rail, 1, 2, "VDD")
-                xs.append(sx)
+                q.via(q.devices[name][0].strip(side)[0], rail, 1, 2, "VDD")
         q.rect(PSD, ARRAY_X - 0.18, row_y - 0.4, array_x(len(pattern) - 1) + l + 0.86, row_y + w + 0.4)
-        q.via(7.3, rail, 1, 2, "VDD")
-        q.via(52.5, rail, 1, 2, "VDD")
-        q.hwire(2, rail, EDGE_LEFT["VDD"], 52.5, "VDD")
+        for x in NTAP_X:
+            q.via(x + 0.5, rail, 1, 2, "VDD")
+        q.hwire(2, rail, EDGE_LEFT["VDD"], NTAP_X[1] + 0.5, "VDD")
         q.via(EDGE_LEFT["VDD"], rail, 2, 3, "VDD")
-    for x in (6.8, 52.0):
-        q.tap(f"NTAP{x:g}", "ntap1", x, MIRROR_Y[0], 1.0, MIRROR_Y[1] + 2.0 - MIRROR_Y[0], "VDD")
-    q.join("VDD", 3, [vdd], x=vdd[0], reach=[MIRROR_Y[0] + 0.5])
-    q.via(vdd[0], MIRROR_Y[0] + 0.5, 2, 3, "VDD")
+    for x in NTAP_X:
+        q.tap(f"NTAP{x:g}", "ntap1", x, MIRROR_Y[0], 1.0, MIRROR_Y[1] + w - MIRROR_Y[0], "VDD")
+    q.join("VDD", 3, [vdd, (vdd[0], snap(MIRROR_Y[0] + 0.5), 2)], x=vdd[0])
     q.rect(METAL[1], min(p[0] for p in heads) - 0.15, NG_BAR[0], max(p[0] for p in heads) + 0.15, NG_BAR[1], "NG")
-    q.join("NG", 3, [q.pin("XMH", "a", y + 0.15), (22.25, snap(sum(NG_BAR) / 2), 1)], x=22.25)
+    ng = q.pin("XMH", "a", y + 0.15)
+    q.join("NG", 3, [ng, (ng[0], snap(sum(NG_BAR) / 2), 1)], x=ng[0])
 
-    for net in ("S0", "S1", "S2", "S3", "S4"):
-        xs = drains[net] + [q.pin(f"XMQ{net[1]}", "b" if net == "S0" else "a")[0]]
-        q.hwire(2, LOAD_TRACKS[net], min(xs), max(xs), net)
+    for k in "01234":
+        xs = drains[f"S{k}"] + [q.pin(f"XMQ{k}", "b" if k == "0" else "a")[0]]
+        q.hwire(2, LOAD_TRACKS[f"S{k}"], min(xs), max(xs), f"S{k}")
 
 
 # ----------------------------------------------------------------------------
@@ -700,8 +756,10 @@ def drops(q, frames):
                 q.via(island_x, top, 3, 6, net + number)
 
         # gate line to its cascode drain
-        riser, jog = f.x(5.04), GATE_JOG[number]
+        riser, jog = GATE_RISER_X[f.sx < 0], GATE_JOG[number]
         out = q.pin(f"XMC{number}", "b")[0]
+        if abs(riser - q.pin("XMCMP" + number, "g")[0]) > 1e-6:
+            q.via(riser, f.y(PIXEL_TRUNKS["GATE"]), 2, 3, "GATE" + number)
         q.vwire(3, riser, f.y(PIXEL_TRUNKS["GATE"]), jog, "GATE" + number)
         q.via(riser, jog, 2, 3, "GATE" + number)
         q.hwire(2, jog, riser, out, "GATE" + number)
@@ -750,24 +808,29 @@ def bands(q, frames):
             q.vwire(3, x, PIXEL_LINES[net], QUAD - PIXEL_LINES[net], net)
 
     # amplifier VSS and VDD to the edge columns
-    vss = snap(INPUT_Y[0] + 0.4 + 0.6 * ROW_TRACKS.index("VSS"))
-    q.hwire(2, vss, EDGE_LEFT["VSS"], 7.69, "VSS")
-    q.via(EDGE_LEFT["VSS"], vss, 2, 3, "VSS")
-    q.via(51.99, 20.0, 1, 2, "VSS")
-    q.via(EDGE_RIGHT["VSS"], 20.0, 2, 3, "VSS")
-    q.hwire(2, 20.0, 51.99, EDGE_RIGHT["VSS"], "VSS")
+    left, right = (x + 0.39 for x in PTAP_X)
+    q.hwire(2, track(0, "VSS"), EDGE_LEFT["VSS"], left, "VSS")
+    q.via(EDGE_LEFT["VSS"], track(0, "VSS"), 2, 3, "VSS")
+    q.via(right, VSS_STRAP_Y, 1, 2, "VSS")
+    q.via(EDGE_RIGHT["VSS"], VSS_STRAP_Y, 2, 3, "VSS")
+    q.hwire(2, VSS_STRAP_Y, right, EDGE_RIGHT["VSS"], "VSS")
 
     q.rect(NWELL, *NWELL_AMP)
     q.rect(TGO, 0, 0, QUAD, QUAD)
     q.rect(BOUNDARY, 0, 0, QUAD, QUAD)
 
 
-PORTS = {"VSS": (4, 45.0, 0.6), "VDD": (4, 45.0, 1.2), "VRST": (4, 45.0, 1.8), "COL": (4, 45.0, 2.4),
-         "INT": (4, 45.0, 9.3), "INT_N": (4, 45.0, 9.9), "GN": (4, 45.0, 10.5), "GN_N": (4, 45.0, 11.1),
-         "RST_N": (4, 45.0, 11.7), "SEL3": (4, 15.0, 12.3), "SEL4": (4, 45.0, 12.3),
-         "SEL1": (4, 15.0, 47.7), "SEL2": (4, 45.0, 47.7), "VREF": (2, 4.2, 19.95),
-         "DET3": (3, 10.35, 8.0), "DET4": (3, 49.65, 8.0), "DET1": (3, 10.35, 52.0), "DET2": (3, 49.65, 52.0),
-         "VBN": (3, 54.34, 25.0), "VPARK": (2, 16.2, VPARK_Y), "PD": (2, 20.0, 36.5), "PD_N": (2, 20.0, 37.1)}
+def ports(q, frames):
+    """One label for each port of the quad's subcircuit, on its own metal."""
+    for net in ("VSS", "VDD", "VRST", "COL", "INT", "INT_N", "GN", "GN_N", "RST_N"):
+        q.label(4, 45.0, PIXEL_LINES[net], net)
+    for number, f in frames.items():
+        q.label(4, f.x(15.0), f.y(PIXEL_LINES["SEL"]), "SEL" + number)
+        q.label(3, f.x(DET_X), f.y(8.0), "DET" + number)
+    q.label(2, VREF_LABEL_X + 0.2, GATE_TRACKS["VREF"], "VREF")
+    q.label(2, LOAD_CHAINS["1"] + 5.5, VPARK_Y, "VPARK")
+    for net in ("PD", "PD_N"):
+        q.label(2, 20.0, LOAD_TRACKS[net], net)
 
 
 # ----------------------------------------------------------------------------
@@ -784,8 +847,7 @@ def build():
     drops(q, frames)
     capacitors(q)
     bands(q, frames)
-    for net, (level, x, y) in PORTS.items():
-        q.label(level, x, y, net)
+    ports(q, frames)
     return q
 
 
