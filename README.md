@@ -40,7 +40,7 @@ The quad takes VPARK and no VBP: it biases its own cascodes, so no column-long V
 
 ## 2 Results
 
-The table gives every row of the specification with its limit, the worst figure over the corners and samples that the row runs, where that figure was found, the netlist it came from and the run that made it. All figures are from the schematic (no block is drawn yet). Rows not met stand in signoff/pending with their reasons, and stretch rows gate nothing. The table is written by doc/results_table.py from the run's spec table. The awake channel draws 89.6 uA from VDD at fast_hot in the reset state (pd bench, same run, schematic), which no row bounds.
+The table gives every row of the specification with its limit, the worst figure over the corners and samples that the row runs, where that figure was found, the netlist it came from and the run that made it. All figures in the table are from the schematic. The quad is drawn (section 5) and is signed off alone by signoff/quad.toml, but the channel runs still take its schematic. Rows not met stand in signoff/pending with their reasons, and stretch rows gate nothing. The table is written by doc/results_table.py from the run's spec table. The awake channel draws 89.6 uA from VDD at fast_hot in the reset state (pd bench, same run, schematic), which no row bounds.
 
 | Row | Limit | Worst | Corner | Netlist | Status | Run |
 |---|---|---|---|---|---|---|
@@ -83,13 +83,14 @@ The tests and the whole sign-off, the command that CI runs:
 
     make check
 
-`make tables` writes the gm/ID tables, `make sizes` prints every block's first-cut sizes from them, `make cosim` builds the sequencer for d_cosim, and `make bench BENCH=lin CORNER=slow_cold` runs one bench at one corner. `.ci/run` installs what is missing, builds everything from source and runs `make check` with an empty HOME.
+`make layout` draws the quad into build/layout/piaq_quad.gds and redraws its picture, doc/plots/quad_layout.png. `make tables` writes the gm/ID tables, `make sizes` prints every block's first-cut sizes from them, `make cosim` builds the sequencer for d_cosim, and `make bench BENCH=lin CORNER=slow_cold` runs one bench at one corner. `.ci/run` installs what is missing, builds everything from source and runs `make check` with an empty HOME.
 
 ## 4 Repository
 
 | Folder | Contents |
 |---|---|
 | ip/ | one SPICE file for each block, and the quad and channel levels |
+| layout/ | the quad's layout script, which places the kit's PCells and wires them |
 | rtl/ | the sequencer and its d_cosim wrapper |
 | benches/ | one ngspice deck for each bench, and the shared detector, array and sequencer includes |
 | sizing/ | the gm/ID sweep and one sizing script for each block |
@@ -97,3 +98,22 @@ The tests and the whole sign-off, the command that CI runs:
 | signoff/ | the locked limits, the sign-off configuration and the pending list |
 | tests/ | pytest tests, written cases, and planted faults |
 | doc/ | design review, design failures and plots |
+
+## 5 Quad layout
+
+The quad is drawn by layout/piaq_quad.py, which makes IHP's PCells (nmosHV, pmosHV, cmim, ptap1 and ntap1) one at a time in KLayout and places and wires them with gdstk. `make layout` writes build/layout/piaq_quad.gds, which is never committed, and the picture below. The quad measures 60 by 60 um. The amplifier fills the middle band. Its five input devices are drawn as two units each in two rows of seven, with a dummy at each end, and each branch's two units sit point-symmetric about the centre of the array. The five PMOS mirror loads repeat that pattern under the NWell, with the upper row turned round. Each pixel's injection device, gate compensation and switches take one corner of a pixel band, mirrored into the four corners. Sixteen 12.86 um cmim units cover the whole quad, one integration unit and three gain units for each pixel, with the bottom plates on one Metal5 sheet at VSS and each top plate dropping through a TopVia1 island in the centre channel. The gain capacitor is therefore three units in parallel where the schematic has one 22.31 um square, with 0.3 % less area, and LVS merges the units. The pixel controls and supplies run as Metal4 lines across both pixel bands, and every port is labelled once in the top cell.
+
+![Quad layout](doc/plots/quad_layout.png)
+
+The table gives the figures of `signoff run signoff/quad.toml` on the drawn quad. Injection efficiency is simulated on Magic's extraction, with wiring capacitance only.
+
+| Figure | Result |
+|---|---|
+| DRC, KLayout deck of the kit | no violation |
+| LVS, Magic and netgen | 80 devices and 22 ports match |
+| Area | 3600 um2 |
+| Wiring capacitance | 630 fF in all; 10.7 fF on each integration node, 15 fF on each gain node, 20 to 22 fF on each gate line |
+| Injection efficiency, 100 nA, high gain | 0.99324 at tt, 0.99428 at slow_cold, 0.99180 at fast_hot (schematic 0.99232 at fast_hot) |
+| Planted fault, the Via2 of the detector risers left out | caught by LVS |
+
+The wiring on the integration node is 4.3 % of the 0.25 pF integration unit, so the extracted quad's high-gain output will be about 4 % lower than the schematic's. The integration nodes of pixels 3 and 4 couple by 0.6 fF where their top plates drop side by side. signoff/piaq.toml still simulates the schematic quad, as signoff/pending records.
