@@ -8,7 +8,7 @@ import math
 import os
 import sys
 import tempfile
-from collections import defaultdict
+from collections import Counter, defaultdict
 
 import gdstk
 
@@ -32,52 +32,48 @@ PAD      = {1: 0.30, 2: 0.38, 3: 0.38, 4: 0.38, 5: 0.62, 6: 1.64}
 WIRE     = 0.20
 
 # ----------------------------------------------------------------------------
-# Device sizes (um): kind, w, l, and the units each is drawn as
+# Device sizes (um): kind, w, l, units drawn, fingers of each unit
 # ----------------------------------------------------------------------------
 # Parallel units of one device merge in LVS, so a device split for matching
-# keeps its schematic size.
+# keeps its schematic size. An array unit is one schematic device, and the
+# shared branch is four of them.
 SIZES = {
-    "XMT":   ("nmosHV", 8.0,  2.0,  2),
-    "XMTS":  ("nmosHV", 10.0, 0.6,  2),
-    "XMI0":  ("nmosHV", 10.0, 5.0,  2),
-    "XMI":   ("nmosHV", 10.0, 5.0,  2),
-    "XMC":   ("nmosHV", 4.0,  1.0,  1),
-    "XMP0":  ("pmosHV", 4.0,  5.0,  2),
-    "XMP":   ("pmosHV", 4.0,  5.0,  2),
-    "XMH":   ("pmosHV", 0.3,  5.0,  1),
-    "XMQ":   ("pmosHV", 2.0,  1.0,  1),
-    "XMS":   ("pmosHV", 0.6,  1.0,  1),
-    "XMK":   ("pmosHV", 0.6,  0.6,  1),
-    "XMBS":  ("nmosHV", 0.4,  2.0,  1),
-    "XMBSS": ("nmosHV", 1.0,  0.6,  1),
-    "XMBD":  ("pmosHV", 0.3,  5.0,  1),
-    "XMBF":  ("pmosHV", 0.3,  5.0,  1),
-    "XMBN":  ("nmosHV", 0.3,  10.0, 1),
-    "XMINJ": ("nmosHV", 2.0,  10.0, 1),
-    "XMCMP": ("nmosHV", 8.0,  8.0,  1),
-    "XMRST": ("pmosHV", 1.0,  0.6,  1),
-    "XMIN":  ("nmosHV", 0.6,  0.6,  1),
-    "XMIP":  ("pmosHV", 0.6,  0.6,  1),
-    "XMGN":  ("nmosHV", 0.6,  0.6,  1),
-    "XMGP":  ("pmosHV", 0.6,  0.6,  1),
-    "XMGR":  ("pmosHV", 0.6,  0.6,  1),
-    "XMSEL": ("nmosHV", 4.0,  0.6,  2),
+    "XMI":   ("nmosHV", 10.0, 5.0,  1, 1),
+    "XMP":   ("pmosHV", 4.0,  5.0,  1, 1),
+    "XMC":   ("nmosHV", 4.0,  1.0,  1, 1),
+    "XMC0":  ("nmosHV", 16.0, 1.0,  1, 4),
+    "XMQ":   ("pmosHV", 2.0,  1.0,  1, 1),
+    "XMQ0":  ("pmosHV", 8.0,  1.0,  1, 2),
+    "XMS":   ("pmosHV", 0.6,  1.0,  1, 1),
+    "XMK":   ("pmosHV", 0.6,  0.6,  1, 1),
+    "XMH":   ("pmosHV", 0.3,  5.0,  1, 1),
+    "XMT":   ("nmosHV", 10.0, 2.0,  1, 1),
+    "XMTS":  ("nmosHV", 10.0, 0.6,  1, 1),
+    "XMBS":  ("nmosHV", 0.4,  2.0,  1, 1),
+    "XMBSS": ("nmosHV", 1.0,  0.6,  1, 1),
+    "XMBD":  ("pmosHV", 0.3,  5.0,  1, 1),
+    "XMBF":  ("pmosHV", 0.3,  5.0,  1, 1),
+    "XMBN":  ("nmosHV", 0.3,  10.0, 1, 1),
+    "XMINJ": ("nmosHV", 2.0,  10.0, 1, 1),
+    "XMCMP": ("nmosHV", 8.0,  8.0,  1, 1),
+    "XMRST": ("pmosHV", 1.0,  0.6,  1, 1),
+    "XMIN":  ("nmosHV", 0.6,  0.6,  1, 1),
+    "XMIP":  ("pmosHV", 0.6,  0.6,  1, 1),
+    "XMGN":  ("nmosHV", 0.6,  0.6,  1, 1),
+    "XMGP":  ("pmosHV", 0.6,  0.6,  1, 1),
+    "XMGR":  ("pmosHV", 0.6,  0.6,  1, 1),
+    "XMSEL": ("nmosHV", 4.0,  0.6,  2, 1),
 }
 CAP_UNIT = 12.86        # one 0.25 pF cmim square; each gain capacitor is three
 
 
 def unit(name):
-    kind, w, l, units = SIZES[name]
+    kind, w, l, units, _ = SIZES[name]
     return kind, snap(w / units), l
 
 
-def array_unit(device, rows, branch):
-    """One unit of a common-centroid branch. Its units must be those that the rows hold."""
-    name = device + "0" if branch in "0d" else device
-    count = sum(row.count(branch) for row in rows) if branch != "d" else SIZES[name][3]
-    if count != SIZES[name][3]:
-        raise SystemExit(f"piaq_quad: {device}{branch} has {SIZES[name][3]} units in SIZES and {count} in its rows")
-    return unit(name)
+def fingers(name):
+    return SIZES[name][4]
 
 
 # ----------------------------------------------------------------------------
@@ -85,55 +81,71 @@ def array_unit(device, rows, branch):
 # ----------------------------------------------------------------------------
 QUAD = 60.0
 
-# Common centroid rows of the amplifier, bottom row first. A digit is that
-# branch's unit, d a dummy; each branch's two units sit point-symmetric
-# about the array centre.
-INPUT_ROWS   = ("d12034d", "d43021d")
-MIRROR_ROWS  = ("d12034d", "d43021d")
-ARRAY_X      = 8.4
-ARRAY_PITCH  = 6.2
-INPUT_Y      = (12.9, 22.0)
-MIRROR_Y     = (40.8, 44.4)
+# Common-centroid arrays of the amplifier, bottom row first. A digit is that
+# branch's unit and d a dummy. The shared branch's four units take the
+# corners of the inner block, and each pixel's unit faces its point-symmetric
+# partner across the centre.
+INPUT_ROWS    = ("d0120d", "d0340d")
+MIRROR_ROWS   = ("d0120d", "d0340d")
+ARRAY_X       = 2.3
+ARRAY_PITCH   = 6.2
+INPUT_Y       = (12.9, 27.0)
+MIRROR_Y      = (38.4, 44.0)
+INPUT_HEAD_AT = (0.5, 0.7)              # gate contacts of the two input rows stay 1 um apart
 
-# rows of tracks over and between the input rows
-ROW_TRACKS   = ("TAIL", "D0", "D1", "D2", "D3", "D4", "VSS")
-GATE_TRACKS  = {"DET3": 18.75, "DET4": 19.35, "VREF": 19.95, "DET2": 20.55, "DET1": 21.15}
-DET_X        = 10.35                    # left pixels; the right ones mirror it
-GATE_RISER_X = (5.04, 54.96)            # pixel gate lines up to the cascodes, left and right
+# tracks over each array row from its lower edge, gate tracks between the
+# input rows, and the columns over the right dummies that join both rows
+INPUT_TRACKS  = ("TAIL", "D0", "D1", "D2", "D3", "D4", "VSS")
+MIRROR_TRACKS = ("VDD", "S0", "S3", "S1", "S2", "S4")
+MIRROR_PITCH  = 0.5                     # six tracks below the PMOS cascodes' gate bar
+GATE_TRACKS   = {"DET3": 23.75, "DET4": 24.35, "VREF": 24.95, "DET2": 25.55, "DET1": 26.15}
+JOIN_X        = 34.3
+JOIN_PITCH    = 0.62
+NG_BAR        = (42.65, 43.75)
+NG_Y          = 43.2
+VREF_LABEL_X  = 11.0
 
-PTAP_X       = (7.3, 51.6)
-VREF_LABEL_X = 4.0
-VSS_STRAP_Y  = 20.0                     # amplifier ties to the right edge column
+PTAP_LEFT     = (1.2, 0.78)             # x and width beside the input rows
+PTAP_INNER    = (39.3, 0.6, 14.1)       # x, width and height beside the lower input row
+NTAP_LEFT     = (0.7, 1.0)              # x and width beside the mirror rows
+NWELL_MIRROR  = (0.08, 37.78, 40.0, 48.62)
 
-# tail and its switch from TAIL down to VSS, and the cascode bias leg from
-# VCP down to VSS, each listed left to right with its gate
-TAIL_STACK   = (("XMT", "VBN"), ("XMTS", "PD_N"))
-BIAS_STACK   = (("XMBS", "VBN"), ("XMBSS", "PD_N"))
-TAIL_X       = 53.0
-TAIL_RISER_X = 52.45
-BIAS_Y       = 28.6
-STACK_GAP    = 0.52
+# Right-hand strip. Each branch has a slice with its NMOS cascode at the
+# foot and, above the well edge, its park switch, load switch and PMOS
+# cascode. The slice's left strip carries the branch output, so one Metal3
+# column joins cascode, switches and pixel.
+SLICE_X       = {"3": 40.22, "1": 42.35, "0": 44.48, "2": 50.75, "4": 52.88}
+CASCODE_Y     = 12.9
+DRAIN_Y       = 13.1
+DIODE_Y       = 18.2                    # cascode bias diode, over the cascodes
+PARK_Y        = 29.5
+SWITCH_Y      = 36.0
+HOLD_Y        = 36.3                    # hold switch, in the shared slice
+LOAD_Y        = 39.7
+LOAD0_Y       = 37.7
+PARK_LINE     = 30.6
+PD_LINE       = 35.7
+PD_N_BAR      = (28.9, 29.2)
+NWELL_STRIP   = (39.6, 28.5, 59.92, 48.62)
+NTAP_RIGHT    = (58.3, 29.2, 1.0, 18.8)
 
-# NMOS cascodes, each drain under its PMOS chain, and the VCN diode
-CASCODE_ORDER = "13024"
-CASCODE_X     = {"1": 13.06, "3": 18.66, "0": 26.36, "2": 32.46, "4": 38.06}
-CASCODE_Y     = 27.6
-BIAS_DIODE_X  = 40.2
+# Tail device and its switch, with the cascode-bias leg below them. The
+# leg's gates line up with the tail's and join them on short Metal1.
+TAIL_X        = 55.08
+TAIL_Y        = 17.5
+LEG_Y         = 14.4
+LEG_GAP       = 1.8
+PTAP_RIGHT    = (55.08, 12.9, 4.48, 0.78)
 
-# PMOS cascode, load switch and park switch of each pixel branch, and the
-# shared branch's cascode, hold switch and the cascode bias
-LOAD_Y        = 33.0
-LOAD_CHAINS   = {"1": 10.9, "3": 16.5, "2": 30.3, "4": 35.9}
-LOAD_OTHERS   = (("XMH", 22.1, ("NG", "PD", "N0")), ("XMQ0", 28.0, ("N0", "VCP", "S0")),
-                 ("XMBF", 41.5, ("VCN", "VCP", "VDD")), ("XMBD", 47.45, ("VDD", "VCP", "VCP")))
-NTAP_X        = (6.8, 52.0)
-LOAD_TRACKS   = {"VCP": 35.9, "PD": 36.5, "PD_N": 37.1, "S0": 37.7, "S1": 38.3, "S2": 38.9,
-                 "S3": 39.5, "S4": 40.1}
-VCN_BAR       = (31.8, 32.1)
-NG_BAR        = (43.05, 44.15)
-VPARK_Y       = 31.95
-GATE_JOG      = {"1": 30.8, "3": 30.2, "2": 30.8, "4": 30.2}
-NWELL_AMP     = (5.9, 32.3, 54.1, 47.85)
+# columns that leave the right column for the well, and the bias PMOS pair
+VCP_X         = 55.23
+PD_N_X        = 56.55
+PD_N_JOG_Y    = 16.45
+VBN_LABEL_Y   = 16.2
+VCN_X         = 48.1
+VCN_JOG_Y     = 46.35
+BIAS_PMOS_X   = 49.7
+BIAS_PMOS_Y   = (44.25, 45.7)
 
 # pixel bands: lines on Metal4 at these heights from the quad edge
 PIXEL_LINES  = {"VSS": 0.6, "VDD": 1.2, "VRST": 1.8, "COL": 2.4, "INT": 9.3, "INT_N": 9.9,
@@ -145,6 +157,15 @@ NWELL_PIXEL  = (19.9, 6.7, 12.15)       # left edge, bottom, top from the quad e
 # Metal3 columns at the quad edges that join the two pixel bands
 EDGE_LEFT    = {"VSS": 0.5, "VDD": 1.1, "RST_N": 1.7, "INT": 2.3, "INT_N": 2.9, "GN": 3.5, "GN_N": 4.1}
 EDGE_RIGHT   = {"VSS": 59.5, "VRST": 58.9, "COL": 58.3}
+
+# Gate lines of the left pixels rise at the edge and cross to their slices
+# on Metal4. Detectors rise to the gate tracks, the right ones through a
+# Metal4 jog to a column over the right dummies.
+GATE_EDGE_X  = 5.04
+GATE_M4_Y    = {"3": 20.0, "1": 34.0}
+DET_X        = 10.35
+DET_COLUMN_X = 38.2
+DET_JOG_Y    = {"4": 12.8, "2": 47.2}
 
 # capacitors: unit origins, and the island heights where each top plate
 # drops through the centre channel (bottom half; the top half mirrors)
@@ -218,10 +239,11 @@ def snap(value):
 
 
 class Device:
-    """One MOS unit: PCell origin, flips, and nets of left strip, gate, right strip."""
+    """One MOS unit: PCell origin, flips, fingers, and the nets of the even
+    strips, the gate and the odd strips."""
 
-    def __init__(self, kind, w, l, x, y, nets, flip_x=False, flip_y=False):
-        self.kind, self.w, self.l = kind, w, l
+    def __init__(self, kind, w, l, x, y, nets, flip_x=False, flip_y=False, fingers=1):
+        self.kind, self.w, self.l, self.fingers = kind, w / fingers, l, fingers
         self.x, self.y, self.sx, self.sy = x, y, -1 if flip_x else 1, -1 if flip_y else 1
         self.nets = nets
 
@@ -229,15 +251,12 @@ class Device:
         return snap(self.x + self.sx * u), snap(self.y + self.sy * v)
 
     def strip(self, side):
-        """Centre x and y span of the left ('a') or right ('b') source/drain strip."""
-        u = 0.15 if side == "a" else self.l + 0.53
+        """Centre x and y span of a source/drain strip: 'a' the first, 'b' the last, or its index."""
+        index = {"a": 0, "b": self.fingers}.get(side, side)
+        u = 0.15 + index * (self.l + 0.38)
         x, y0 = self.at(u, 0)
         _, y1 = self.at(u, self.w)
         return x, min(y0, y1), max(y0, y1)
-
-    def box(self):
-        (x0, y0), (x1, y1) = self.at(0, 0), self.at(self.l + 0.68, self.w)
-        return min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)
 
 
 class Quad:
@@ -245,14 +264,12 @@ class Quad:
         self.kit = Kit()
         self.cell = gdstk.Cell("piaq_quad")
         self.devices = {}
-        self.shapes = []        # (net, layer, x0, y0, x1, y1)
 
     # shapes
     def rect(self, layer, x0, y0, x1, y1, net=None):
         x0, x1 = sorted((snap(x0), snap(x1)))
         y0, y1 = sorted((snap(y0), snap(y1)))
         self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
-        self.shapes.append((net, layer, x0, y0, x1, y1))
 
     def square(self, layer, x, y, size, net=None):
         self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2, net)
@@ -276,16 +293,13 @@ class Quad:
         self.cell.add(gdstk.Label(net, (snap(x), snap(y)), layer=METAL[level][0], texttype=TEXT))
 
     # devices
-    def mos(self, name, kind, w, l, x, y, nets, flip_x=False, flip_y=False, head="top", head_at=0.5):
-        unit = Device(kind, w, l, x, y, nets, flip_x, flip_y)
-        pcell = self.kit.cell(kind, w=w, l=l, ng=1)
-        self.devices[name] = (unit, pcell)
-        left, gate, right = nets
-        for side, net in (("a", left), ("b", right)):
-            sx, sy0, sy1 = unit.strip(side)
-            self.shapes.append((net, METAL[1], sx - 0.08, sy0, sx + 0.08, sy1))
-        if head:
-            self.head(unit, gate, head, head_at)
+    def mos(self, name, kind, w, l, x, y, nets, flip_x=False, flip_y=False, head="top", head_at=0.5, fingers=1):
+        unit = Device(kind, w, l, x, y, nets, flip_x, flip_y, fingers)
+        self.devices[name] = (unit, self.kit.cell(kind, w=w, l=l, ng=fingers))
+        if head and fingers > 1:
+            self.comb(unit, nets[1], head)
+        elif head:
+            self.head(unit, nets[1], head, head_at)
         return unit
 
     def head(self, unit, net, side, at):
@@ -300,16 +314,24 @@ class Quad:
         self.square(METAL[1], *unit.at(xc, cy), 0.30, net)
         unit.gate = unit.at(xc, cy)
 
+    def comb(self, unit, net, side):
+        """Poly bar across the ends of every finger, a contact on each, and Metal1 over them."""
+        v0, v1 = (unit.w + 0.18, unit.w + 0.48) if side == "top" else (-0.48, -0.18)
+        pitch = unit.l + 0.38
+        end = 0.34 + (unit.fingers - 1) * pitch + unit.l
+        self.rect(POLY, *unit.at(0.34, v0), *unit.at(end, v1))
+        self.rect(METAL[1], *unit.at(0.34, v0), *unit.at(end, v1), net)
+        cy = (v0 + v1) / 2
+        for finger in range(unit.fingers):
+            self.square(CONT, *unit.at(0.34 + finger * pitch + unit.l / 2, cy), 0.16)
+        unit.gate = unit.at((0.34 + end) / 2, cy)
+
     def tap(self, name, kind, x, y, w, l, net):
-        pcell = self.kit.cell(kind, w=w, l=l)
-        self.devices[name] = (Device(kind, w, l, x, y, (net, net, net)), pcell)
-        inset = 0.14
-        self.shapes.append((net, METAL[1], x + inset, y + inset, x + w - inset, y + l - inset))
+        self.devices[name] = (Device(kind, w, l, x, y, (net, net, net)), self.kit.cell(kind, w=w, l=l))
 
     def cap(self, name, x, y, top_net):
-        pcell = self.kit.cell("cmim", w=CAP_UNIT, l=CAP_UNIT)
-        self.devices[name] = (Device("cmim", CAP_UNIT, CAP_UNIT, x, y, (top_net, None, "VSS")), pcell)
-        self.shapes.append((top_net, METAL[6], x + 0.13, y + 0.13, x + CAP_UNIT - 0.13, y + CAP_UNIT - 0.13))
+        self.devices[name] = (Device("cmim", CAP_UNIT, CAP_UNIT, x, y, (top_net, None, "VSS")),
+                              self.kit.cell("cmim", w=CAP_UNIT, l=CAP_UNIT))
 
     def place_cells(self):
         made = self.kit.cells()
@@ -382,7 +404,7 @@ class Quad:
         unit = self.devices[name][0]
         x, y0, y1 = unit.strip(side)
         gx, gy = unit.gate
-        end = y1 - 0.1 if gy > y1 else y0 + 0.1
+        end = y1 - 0.6 if gy > y1 else y0 + 0.6
         self.rect(METAL[1], x - 0.1, min(end, gy - 0.1), x + 0.1, max(end, gy + 0.1), unit.nets[0])
         self.rect(METAL[1], min(x, gx) - 0.1, gy - 0.1, max(x, gx) + 0.1, gy + 0.1, unit.nets[0])
 
@@ -462,8 +484,8 @@ def pixel(q, f, riser_u):
     q.join("D" + n, 2, joined["D" + n] + [q.pin("XMINJ" + n, "b", f.y(2.6))], y=trunk["D"])
     q.join("X" + n, 2, joined["X" + n], y=trunk["X"], reach=[f.x(ISLAND_X[0])])
     q.join("XG" + n, 2, joined["XG" + n], y=trunk["XG"], reach=[f.x(riser_u)])
-    riser = GATE_RISER_X[f.sx < 0]
-    q.join("GATE" + n, 2, [q.pin("XMCMP" + n, "g"), q.pin("XMINJ" + n, "g")], y=trunk["GATE"], reach=[riser])
+    q.join("GATE" + n, 2, [q.pin("XMCMP" + n, "g"), q.pin("XMINJ" + n, "g")], y=trunk["GATE"],
+           reach=[gate_riser(n)])
     for point in joined["COL"]:
         q.stub("COL", point, 4, f.y(PIXEL_LINES["COL"]), True)
     for point in joined["VRST"]:
@@ -471,230 +493,339 @@ def pixel(q, f, riser_u):
 
 
 # ----------------------------------------------------------------------------
-# Amplifier
+# Amplifier arrays
 # ----------------------------------------------------------------------------
+def check_centroid(rows):
+    """Four shared units and one for each pixel, both sets centred, and every
+    unit point-symmetric to one of the same kind."""
+    count = Counter("".join(rows))
+    if any(count[branch] != (4 if branch == "0" else 1) for branch in "01234"):
+        raise SystemExit(f"piaq_quad: rows {rows} do not hold four shared units and one for each pixel")
+    length = len(rows[0])
+    for r, pattern in enumerate(rows):
+        for j, branch in enumerate(pattern):
+            partner = rows[len(rows) - 1 - r][length - 1 - j]
+            if (branch in "d0" or partner in "d0") and partner != branch:
+                raise SystemExit(f"piaq_quad: rows {rows} are not point-symmetric at row {r}, column {j}")
+
+
 def array_x(j):
     return snap(ARRAY_X + ARRAY_PITCH * j)
 
 
-def input_array(q):
-    spans = defaultdict(list)
+def input_track(r, net):
+    return snap(INPUT_Y[r] + 0.4 + 0.6 * INPUT_TRACKS.index(net))
+
+
+def mirror_track(r, net):
+    return snap(MIRROR_Y[r] + 0.4 + MIRROR_PITCH * MIRROR_TRACKS.index(net))
+
+
+def place(q, name, size, x, y, nets, flip=False, **head):
+    """A device by its left edge, turned round when flip is set."""
+    kind, w, l = unit(size)
+    count = fingers(size)
+    width = count * (l + 0.38) + 0.30
+    return q.mos(name, kind, w, l, snap(x + width) if flip else x, y, nets, flip_x=flip, fingers=count, **head)
+
+
+def strip_x(q, name, side):
+    return q.devices[name][0].strip(side)[0]
+
+
+def input_array(q, spans):
+    check_centroid(INPUT_ROWS)
     for r, (pattern, y) in enumerate(zip(INPUT_ROWS, INPUT_Y)):
+        head = "top" if r == 0 else "bottom"
         for j, branch in enumerate(pattern):
-            x = array_x(j)
-            kind, w, l = array_unit("XMI", INPUT_ROWS, branch)
             if branch == "d":
                 name = f"XMID{r}{j}"
-                q.mos(name, kind, w, l, x, y, ("VSS", "VSS", "VSS"), head="top" if r == 0 else "bottom",
-                      head_at=0.06)
+                place(q, name, "XMI", array_x(j), y, ("VSS", "VSS", "VSS"), head=head, head_at=0.06)
                 q.tie(name, "a")
                 nets = ("VSS", "VSS")
             else:
-                name = f"XMI{branch}{'AB'[r]}{j}"
+                name = f"XMI{branch}{r}{j}"
                 gate = "VREF" if branch == "0" else "DET" + branch
-                q.mos(name, kind, w, l, x, y, ("TAIL", gate, "D" + branch),
-                      head="top" if r == 0 else "bottom", head_at=0.3 if r == 0 else 0.5)
+                place(q, name, "XMI", array_x(j), y, ("TAIL", gate, "D" + branch), head=head,
+                      head_at=INPUT_HEAD_AT[r])
                 q.stub(gate, q.pin(name, "g"), 2, GATE_TRACKS[gate], True)
                 spans[gate].append(q.pin(name, "g")[0])
                 nets = ("TAIL", "D" + branch)
             for side, net in zip("ab", nets):
-                sx, _, _ = q.devices[name][0].strip(side)
-                q.via(sx, track(r, net), 1, 2, net)
-                spans[r, net].append(sx)
-    return spans
+                x = strip_x(q, name, side)
+                q.via(x, input_track(r, net), 1, 2, net)
+                spans[r, net].append(x)
+
+    # substrate tie on the left, its VSS to the edge column
+    x, width = PTAP_LEFT
+    q.tap("PTAPL", "ptap1", x, INPUT_Y[0], width, INPUT_Y[1] + 10.0 - INPUT_Y[0], "VSS")
+    for r in range(2):
+        y = input_track(r, "VSS")
+        q.via(x + width / 2, y, 1, 2, "VSS")
+        q.via(EDGE_LEFT["VSS"], y, 2, 3, "VSS")
+        spans[r, "VSS"].append(EDGE_LEFT["VSS"])
+
+    # The inner tie keeps the far end of the upper row within latch-up reach
+    # and stops short of the strip's well.
+    x, width, height = PTAP_INNER
+    q.tap("PTAPI", "ptap1", x, INPUT_Y[0], width, height, "VSS")
+    q.via(x + width / 2, input_track(0, "VSS"), 1, 2, "VSS")
+    spans[0, "VSS"].append(x + width / 2)
+
+    # both rows' tail and drain tracks joined over the right dummies
+    for index, net in enumerate(INPUT_TRACKS[:-1]):
+        x = snap(JOIN_X + JOIN_PITCH * index)
+        for r in range(2):
+            q.via(x, input_track(r, net), 2, 3, net)
+            spans[r, net].append(x)
+        q.vwire(3, x, input_track(0, net), input_track(1, net), net)
 
 
-def track(r, net):
-    return snap(INPUT_Y[r] + 0.4 + 0.6 * ROW_TRACKS.index(net))
+def mirror_array(q, spans):
+    check_centroid(MIRROR_ROWS)
+    heads = []
+    for r, (pattern, y) in enumerate(zip(MIRROR_ROWS, MIRROR_Y)):
+        head = "top" if r == 0 else "bottom"
+        for j, branch in enumerate(pattern):
+            # the upper row is turned round, as in a point-symmetric pair
+            if branch == "d":
+                name = f"XMPD{r}{j}"
+                place(q, name, "XMP", array_x(j), y, ("VDD", "VDD", "VDD"), flip=r == 1, head=head, head_at=0.06)
+                q.tie(name, "a")
+                nets = ("VDD", "VDD")
+            else:
+                name = f"XMP{branch}{r}{j}"
+                place(q, name, "XMP", array_x(j), y, ("VDD", "NG", "S" + branch), flip=r == 1, head=head)
+                heads.append(q.pin(name, "g"))
+                nets = ("VDD", "S" + branch)
+            for side, net in zip("ab", nets):
+                x = strip_x(q, name, side)
+                q.via(x, mirror_track(r, net), 1, 2, net)
+                spans["mirror", r, net].append(x)
+        q.rect(PSD, ARRAY_X - 0.18, y - 0.4, array_x(len(pattern) - 1) + unit("XMP")[2] + 0.86, y + unit("XMP")[1] + 0.4)
+
+    # well tie on the left, its VDD to the edge column
+    x, width = NTAP_LEFT
+    q.tap("NTAPL", "ntap1", x, MIRROR_Y[0], width, MIRROR_Y[1] + unit("XMP")[1] - MIRROR_Y[0], "VDD")
+    for r in range(2):
+        y = mirror_track(r, "VDD")
+        q.via(x + width / 2, y, 1, 2, "VDD")
+        q.via(EDGE_LEFT["VDD"], y, 2, 3, "VDD")
+        spans["mirror", r, "VDD"].append(EDGE_LEFT["VDD"])
+
+    for index, net in enumerate(MIRROR_TRACKS[1:]):
+        x = snap(JOIN_X + JOIN_PITCH * index)
+        for r in range(2):
+            q.via(x, mirror_track(r, net), 2, 3, net)
+            spans["mirror", r, net].append(x)
+        q.vwire(3, x, mirror_track(0, net), mirror_track(1, net), net)
+
+    # mirror gate bar between the rows, and its line to the hold switch
+    x0, x1 = min(p[0] for p in heads), max(p[0] for p in heads)
+    q.rect(METAL[1], x0 - 0.15, NG_BAR[0], x1 + 0.15, NG_BAR[1], "NG")
+    q.via(x1, NG_Y, 1, 2, "NG")
+    spans["NG"].append(x1)
+    q.rect(NWELL, *NWELL_MIRROR)
 
 
-def stack(q, prefix, devices, x, y, ends, head):
-    """Devices in series left to right, from ends[0] to ends[1], joined by Metal1 bars."""
-    nets = [ends[0]] + [f"{devices[0][0]}_{n}" for n in range(1, len(devices))] + [ends[1]]
-    names, bars = [], []
-    for n, (device, gate) in enumerate(devices):
-        kind, w, l = unit(device)
-        name = f"{device}{prefix}"
-        q.mos(name, kind, w, l, x, y, (nets[n], gate, nets[n + 1]), head=head)
-        if n:
-            left = q.pin(names[-1], "b", y + min(w, unit(devices[n - 1][0])[1]) / 2)
-            right = q.pin(name, "a", left[1])
-            q.bar(nets[n], left, right)
-            bars.append(middle(left, right))
-        names.append(name)
-        x = snap(x + l + 0.68 + STACK_GAP)
-    return names, bars
+# ----------------------------------------------------------------------------
+# Amplifier strip
+# ----------------------------------------------------------------------------
+def cascodes(q, spans):
+    """NMOS cascodes under the first input row's drain tracks, turned round
+    so that each output is the slice's left strip."""
+    for k in "3124":
+        name = "XMC" + k
+        place(q, name, "XMC", SLICE_X[k], CASCODE_Y, ("D" + k, "VCN", "GATE" + k), flip=True)
+        source = strip_x(q, name, "a")
+        q.via(source, input_track(0, "D" + k), 1, 2, "D" + k)
+        spans[0, "D" + k].append(source)
+        q.via(strip_x(q, name, "b"), DRAIN_Y, 1, 3, "GATE" + k)
+
+    place(q, "XMC0", "XMC0", SLICE_X["0"], CASCODE_Y, ("D0", "VCN", "N0"))
+    for index in range(0, 5, 2):
+        source = strip_x(q, "XMC0", index)
+        q.via(source, input_track(0, "D0"), 1, 2, "D0")
+        spans[0, "D0"].append(source)
+    drains = [strip_x(q, "XMC0", index) for index in (1, 3)]
+    for x in drains:
+        q.via(x, DRAIN_Y, 1, 2, "N0")
+    q.hwire(2, DRAIN_Y, *drains, "N0")
+    q.via(drains[0], DRAIN_Y, 2, 3, "N0")
+
+    # gate bar, with the bias diode above it
+    top = CASCODE_Y + unit("XMC")[1]
+    diode = place(q, "XMBN", "XMBN", SLICE_X["3"], DIODE_Y, ("VCN", "VCN", "TAIL"), head="bottom")
+    heads = [q.pin("XMC" + k, "g")[0] for k in "3124"] + [strip_x(q, "XMBN", "a")]
+    q.rect(METAL[1], min(heads) - 0.15, top + 0.18, max(heads) + 0.15, top + 0.48, "VCN")
+    gx, gy = diode.gate
+    q.rect(METAL[1], gx - 0.15, top + 0.3, gx + 0.15, gy, "VCN")
+    x = strip_x(q, "XMBN", "a")
+    q.rect(METAL[1], x - 0.08, top + 0.3, x + 0.08, DIODE_Y + 0.1, "VCN")
+    q.via(VCN_X, top + 0.33, 1, 3, "VCN")
+    x = strip_x(q, "XMBN", "b")
+    q.via(x, DIODE_Y + 0.15, 1, 2, "TAIL")
+    q.vwire(2, x, DIODE_Y + 0.15, input_track(1, "TAIL"), "TAIL")
+    spans[1, "TAIL"].append(x)
+
+
+def tail(q, spans):
+    """Switch over the tail device from TAIL down to VSS, and the cascode-bias
+    leg below them, each listed left to right."""
+    place(q, "XMTS", "XMTS", TAIL_X, TAIL_Y, ("TAIL", "PD_N", "FOOT"), head="bottom")
+    place(q, "XMT", "XMT", TAIL_X + LEG_GAP, TAIL_Y, ("FOOT", "VBN", "VSS"), head="bottom", head_at=0.2)
+    q.bar("FOOT", q.pin("XMTS", "b"), q.pin("XMT", "a"))
+    x = strip_x(q, "XMTS", "a")
+    q.via(x, input_track(1, "TAIL"), 1, 2, "TAIL")
+    spans[1, "TAIL"].append(x)
+
+    place(q, "XMBSS", "XMBSS", TAIL_X, LEG_Y, ("VCP", "PD_N", "BFOOT"))
+    place(q, "XMBS", "XMBS", TAIL_X + LEG_GAP, LEG_Y, ("BFOOT", "VBN", "VSS"), head_at=0.2)
+    q.bar("BFOOT", q.pin("XMBSS", "b", LEG_Y + 0.2), q.pin("XMBS", "a", LEG_Y + 0.2))
+    for upper, lower in (("XMTS", "XMBSS"), ("XMT", "XMBS")):
+        (x, y0), (_, y1) = q.devices[lower][0].gate, q.devices[upper][0].gate
+        q.rect(METAL[1], x - 0.1, y0, x + 0.1, y1, q.devices[upper][0].nets[1])
+
+    # substrate tie under the leg, VSS strips down to it and out to the edge
+    x, y, width, height = PTAP_RIGHT
+    q.tap("PTAPR", "ptap1", x, y, width, height, "VSS")
+    vss = strip_x(q, "XMT", "b")
+    q.rect(METAL[1], vss - 0.08, y + 0.3, vss + 0.08, TAIL_Y + 0.1, "VSS")
+    q.rect(METAL[1], vss - 0.08, LEG_Y + 1.1, EDGE_RIGHT["VSS"], LEG_Y + 1.4, "VSS")
+    q.via(EDGE_RIGHT["VSS"], LEG_Y + 1.25, 1, 3, "VSS")
+
+    # VBN label, PD_N and VCP out of the column
+    gate = q.devices["XMT"][0].gate[0]
+    q.via(gate, VBN_LABEL_Y, 1, 2, "VBN")
+    gate = q.devices["XMTS"][0].gate[0]
+    q.via(gate, PD_N_JOG_Y, 1, 2, "PD_N")
+    q.hwire(2, PD_N_JOG_Y, gate, PD_N_X, "PD_N")
+    q.via(PD_N_X, PD_N_JOG_Y, 2, 3, "PD_N")
+    q.via(VCP_X, LEG_Y + 0.5, 1, 3, "VCP")
+
+
+def slices(q, spans):
+    """Park switch, load switch and PMOS cascode of each pixel branch over
+    its cascode, and the shared branch's hold switch and cascode."""
+    outputs = {}
+    for k in "3124":
+        x = SLICE_X[k]
+        place(q, "XMK" + k, "XMK", x, PARK_Y, ("GATE" + k, "PD_N", "VPARK"), head="bottom")
+        place(q, "XMS" + k, "XMS", x, SWITCH_Y, ("R" + k, "PD", "GATE" + k), flip=True, head="bottom")
+        place(q, "XMQ" + k, "XMQ", x, LOAD_Y, ("S" + k, "VCP", "R" + k))
+
+        column = strip_x(q, "XMK" + k, "a")
+        q.via(column, PARK_Y + 0.3, 1, 3, "GATE" + k)
+        q.foot("XMS" + k, "b", SWITCH_Y - 0.9)
+        q.via(column, SWITCH_Y - 0.9, 1, 3, "GATE" + k)
+        outputs[k] = [column, DRAIN_Y, SWITCH_Y - 0.9]
+
+        r = strip_x(q, "XMQ" + k, "b")
+        q.rect(METAL[1], r - 0.08, SWITCH_Y + 0.5, r + 0.08, LOAD_Y + 0.1, "R" + k)
+        source = strip_x(q, "XMQ" + k, "a")
+        q.via(source, mirror_track(0, "S" + k), 1, 2, "S" + k)
+        spans["mirror", 0, "S" + k].append(source)
+        park = q.foot("XMK" + k, "b", PARK_LINE)
+        q.via(*park[:2], 1, 2, "VPARK")
+        spans["VPARK"].append(park[0])
+        gate = q.pin("XMS" + k, "g")
+        q.via(gate[0], PD_LINE, 1, 2, "PD")
+        spans["PD"].append(gate[0])
+        spans["PD_N"].append(q.pin("XMK" + k, "g")[0])
+        spans["VCP"].append(q.pin("XMQ" + k, "g")[0])
+
+    # shared slice: hold switch from N0 to the mirror gate, then its cascode
+    x = SLICE_X["0"]
+    drain = strip_x(q, "XMC0", 1)
+    place(q, "XMH", "XMH", x, HOLD_Y, ("N0", "PD", "NG"), head="bottom", head_at=0.8)
+    q.rect(METAL[1], strip_x(q, "XMH", "a") - 0.08, HOLD_Y + 0.05, drain + 0.1, HOLD_Y + 0.25, "N0")
+    q.via(drain, HOLD_Y + 0.15, 1, 3, "N0")
+    gx, gy = q.devices["XMH"][0].gate
+    q.rect(METAL[1], gx - 0.15, PD_LINE, gx + 0.15, gy, "PD")
+    q.via(gx, PD_LINE, 1, 2, "PD")
+    spans["PD"].append(gx)
+    ng = strip_x(q, "XMH", "b")
+    q.via(ng, HOLD_Y + 0.15, 1, 3, "NG")
+    q.vwire(3, ng, HOLD_Y + 0.15, NG_Y, "NG")
+    q.via(ng, NG_Y, 2, 3, "NG")
+    spans["NG"].append(ng)
+
+    place(q, "XMQ0", "XMQ0", x, LOAD0_Y, ("S0", "VCP", "N0"))
+    for index in (0, 2):
+        source = strip_x(q, "XMQ0", index)
+        q.via(source, mirror_track(0, "S0"), 1, 2, "S0")
+        spans["mirror", 0, "S0"].append(source)
+    q.via(drain, LOAD0_Y + 0.65, 1, 3, "N0")
+    q.vwire(3, drain, DRAIN_Y, LOAD0_Y + 0.65, "N0")
+    spans["VCP"].append(q.pin("XMQ0", "g")[0])
+
+    # gate bars and lines across the slices
+    q.rect(METAL[1], min(spans["PD_N"]) - 0.15, PD_N_BAR[0], PD_N_X + 0.15, PD_N_BAR[1], "PD_N")
+    q.via(PD_N_X, sum(PD_N_BAR) / 2, 1, 3, "PD_N")
+    q.vwire(3, PD_N_X, PD_N_JOG_Y, sum(PD_N_BAR) / 2, "PD_N")
+    load_top = LOAD_Y + unit("XMQ")[1]
+    q.rect(METAL[1], min(spans["VCP"]) - 0.15, load_top + 0.18, VCP_X + 0.15, load_top + 0.48, "VCP")
+    q.via(VCP_X, load_top + 0.33, 1, 3, "VCP")
+    q.hwire(2, PD_LINE, min(spans["PD"]), max(spans["PD"]), "PD")
+    q.hwire(2, PARK_LINE, min(spans["VPARK"]), max(spans["VPARK"]), "VPARK")
+    q.hwire(2, NG_Y, min(spans["NG"]), max(spans["NG"]), "NG")
+
+    # implant over each PMOS row, and the well with its tie on the right
+    left, right = SLICE_X["3"] - 0.18, SLICE_X["4"] + 1.68 + 0.18
+    for bottom, top in ((PARK_Y, PARK_Y + 0.6), (SWITCH_Y, load_top)):
+        q.rect(PSD, left, bottom - 0.4, right, top + 0.4)
+    x, y, width, height = NTAP_RIGHT
+    q.tap("NTAPR", "ntap1", x, y, width, height, "VDD")
+    q.via(x + width / 2, mirror_track(1, "VDD"), 1, 2, "VDD")
+    spans["mirror", 1, "VDD"].append(x + width / 2)
+    q.rect(NWELL, *NWELL_STRIP)
+    return outputs
+
+
+def bias_pmos(q, spans):
+    """The VCP diode with the follower that feeds the VCN diode above it, gates joined on Metal1."""
+    x = BIAS_PMOS_X
+    place(q, "XMBD", "XMBD", x, BIAS_PMOS_Y[0], ("VDD", "VCP", "VCP"))
+    place(q, "XMBF", "XMBF", x, BIAS_PMOS_Y[1], ("VDD", "VCP", "VCN"), head="bottom")
+    (gx, low), (_, high) = q.devices["XMBD"][0].gate, q.devices["XMBF"][0].gate
+    q.rect(METAL[1], gx - 0.15, low, gx + 0.15, high, "VCP")
+    vcp = strip_x(q, "XMBD", "b")
+    q.rect(METAL[1], gx, low - 0.15, vcp + 0.08, low + 0.15, "VCP")
+    q.rect(METAL[1], vcp - 0.08, BIAS_PMOS_Y[0] + 0.2, vcp + 0.08, low + 0.3, "VCP")
+    q.via(VCP_X, low + 0.25, 1, 3, "VCP")
+    q.vwire(3, VCP_X, LEG_Y + 0.5, low + 0.25, "VCP")
+
+    vdd = strip_x(q, "XMBD", "a")
+    q.via(vdd, mirror_track(1, "VDD"), 1, 2, "VDD")
+    q.rect(METAL[1], vdd - 0.08, BIAS_PMOS_Y[0] + 0.2, vdd + 0.08, BIAS_PMOS_Y[1] + 0.1, "VDD")
+    spans["mirror", 1, "VDD"].append(vdd)
+
+    vcn = strip_x(q, "XMBF", "b")
+    q.rect(METAL[1], vcn - 0.08, BIAS_PMOS_Y[1] + 0.2, vcn + 0.08, VCN_JOG_Y + 0.1, "VCN")
+    q.hwire(1, VCN_JOG_Y, VCN_X, vcn, "VCN")
+    q.via(VCN_X, VCN_JOG_Y, 1, 3, "VCN")
+    q.vwire(3, VCN_X, CASCODE_Y + unit("XMC")[1] + 0.33, VCN_JOG_Y, "VCN")
+    q.rect(PSD, x - 0.18, BIAS_PMOS_Y[0] - 0.4, x + unit("XMBD")[2] + 0.86, BIAS_PMOS_Y[1] + 0.7)
 
 
 def amplifier(q):
-    spans = input_array(q)
+    spans = defaultdict(list)
+    input_array(q, spans)
+    mirror_array(q, spans)
+    cascodes(q, spans)
+    tail(q, spans)
+    outputs = slices(q, spans)
+    bias_pmos(q, spans)
 
-    # substrate ties beside the input rows
-    for x in PTAP_X:
-        q.tap(f"PTAP{x:g}", "ptap1", x, INPUT_Y[0], 0.78, INPUT_Y[1] + 5.0 - INPUT_Y[0], "VSS")
-        for r in range(2):
-            q.via(x + 0.39, track(r, "VSS"), 1, 2, "VSS")
-            spans[r, "VSS"].append(x + 0.39)
-
-    # tail and its switch, one stack beside each input row
-    made = [stack(q, "AB"[r], TAIL_STACK, TAIL_X, y, ("TAIL", "VSS"), "top" if r == 0 else "bottom")
-            for r, y in enumerate(INPUT_Y)]
-    rows = [names for names, _ in made]
-    tail = [q.pin(row[0], "a", track(r, "TAIL")) for r, row in enumerate(rows)]
-    for r, point in enumerate(tail):
-        q.via(*point, 2, "TAIL")
-        spans[r, "TAIL"].append(point[0])
-    q.join("TAIL", 3, [(TAIL_RISER_X, y, 2) for _, y, _ in tail], x=TAIL_RISER_X)
-    for n in range(len(TAIL_STACK) - 1):
-        points = [bars[n] for _, bars in made]
-        q.join(q.devices[rows[0][n]][0].nets[2], 3, points, x=points[0][0])
-    for r, row in enumerate(rows):
-        q.stub("VSS", q.pin(row[-1], "b", track(r, "TAIL") + 2.1), 3, EDGE_RIGHT["VSS"], False)
-
-    # cascodes over the input rows, the bias diode beside them
-    kind, w, l = unit("XMC")
-    for k in CASCODE_ORDER:
-        name = f"XMC{k}"
-        drain = "N0" if k == "0" else "GATE" + k
-        q.mos(name, kind, w, l, CASCODE_X[k], CASCODE_Y, ("D" + k, "VCN", drain))
-        source = q.pin(name, "a", CASCODE_Y + 0.6)
-        q.via(*source, 3, "D" + k)
-        q.vwire(3, source[0], track(0, "D" + k), source[1], "D" + k)
-        for r in range(2):
-            q.via(source[0], track(r, "D" + k), 2, 3, "D" + k)
-            spans[r, "D" + k].append(source[0])
-    diode = q.mos("XMBN", *unit("XMBN"), BIAS_DIODE_X, CASCODE_Y + w - 0.3, ("VCN", "VCN", "TAIL"))
-    x, _, top = diode.strip("a")
-    q.rect(METAL[1], x - 0.08, top - 0.1, x + 0.08, VCN_BAR[0] + 0.1, "VCN")
-    source = q.pin("XMBN", "b")
-    q.join("TAIL", 3, [source, (source[0], track(1, "TAIL"), 2)], x=source[0])
-    heads = [q.pin(f"XMC{k}", "g") for k in CASCODE_ORDER] + [q.pin("XMBN", "g")]
-    q.rect(METAL[1], min(p[0] for p in heads) - 0.15, VCN_BAR[0], max(p[0] for p in heads) + 0.15, VCN_BAR[1], "VCN")
-
-    # row tracks
     for r in range(2):
-        for net in ROW_TRACKS:
+        for net in INPUT_TRACKS:
             if spans[r, net]:
-                q.hwire(2, track(r, net), min(spans[r, net]), max(spans[r, net]), net)
-
-    # gate tracks, with the detector inputs from the pixels
-    for net, y in GATE_TRACKS.items():
-        xs = spans[net] + ([VREF_LABEL_X] if net == "VREF" else [])
-        if net.startswith("DET"):
-            xs.append(DET_X if net in ("DET1", "DET3") else QUAD - DET_X)
-        q.hwire(2, y, min(xs), max(xs), net)
-
-
-def loads(q):
-    """PMOS cascodes, load switches, park switches and the cascode bias, then the mirror rows."""
-    y = LOAD_Y
-    foot = y - 0.45
-    for k, x in LOAD_CHAINS.items():
-        q.mos(f"XMQ{k}", *unit("XMQ"), x, y, (f"S{k}", "VCP", f"R{k}"))
-        q.mos(f"XMS{k}", *unit("XMS"), x + 1.9, y, (f"R{k}", "PD", f"GATE{k}"))
-        q.mos(f"XMK{k}", *unit("XMK"), x + 3.8, y, (f"GATE{k}", "PD_N", "VPARK"))
-    for name, x, nets in LOAD_OTHERS:
-        q.mos(name, *unit(name.rstrip("0123456789")), x, y, nets)
-
-    # strips that meet below the row
-    def pair(net, left, right):
-        a, b = q.foot(left, "b", foot), q.foot(right, "a", foot)
-        q.bar(net, a, b)
-        return middle(a, b)
-
-    gates = defaultdict(list)
-    parks = []
-    for k in LOAD_CHAINS:
-        pair(f"R{k}", f"XMQ{k}", f"XMS{k}")
-        out = pair(f"GATE{k}", f"XMS{k}", f"XMK{k}")
-        q.join(f"GATE{k}", 3, [out, (out[0], GATE_JOG[k], 1)], x=out[0])
-        park = q.foot(f"XMK{k}", "b", foot)
-        q.stub("VPARK", park, 2, VPARK_Y, True)
-        parks.append(park[0])
-        gates["VCP"].append(q.pin(f"XMQ{k}", "g"))
-        gates["PD"].append(q.pin(f"XMS{k}", "g"))
-        gates["PD_N"].append(q.pin(f"XMK{k}", "g"))
-        q.stub(f"S{k}", q.pin(f"XMQ{k}", "a", y + 1.0), 2, LOAD_TRACKS[f"S{k}"], True)
-    n0 = pair("N0", "XMH", "XMQ0")
-    q.join("N0", 3, [n0, (n0[0], GATE_JOG["1"], 1)], x=n0[0])
-    q.stub("S0", q.pin("XMQ0", "b", y + 1.0), 2, LOAD_TRACKS["S0"], True)
-    vdd = pair("VDD", "XMBF", "XMBD")
-    q.stub("VCN", q.foot("XMBF", "a", foot), 1, snap(sum(VCN_BAR) / 2), True)
-    gates["VCP"] += [q.pin("XMQ0", "g"), q.pin("XMBF", "g"), q.pin("XMBD", "g")]
-    gates["PD"].append(q.pin("XMH", "g"))
-    q.hwire(2, VPARK_Y, min(parks), max(parks), "VPARK")
-    q.rect(PSD, LOAD_CHAINS["1"] - 0.18, y - 0.4, q.devices["XMBD"][0].box()[2] + 0.18, y + 2.4)
-
-    # cascode bias leg under the diode's drain, so one riser carries VCP
-    riser = q.pin("XMBD", "b", y + 0.15)
-    legs = stack(q, "C", BIAS_STACK, snap(riser[0] - 0.15), BIAS_Y, ("VCP", "VSS"), "bottom")[0]
-    q.join("VCP", 3, [q.pin(legs[0], "a"), riser], x=riser[0], reach=[LOAD_TRACKS["VCP"]])
-    q.via(riser[0], LOAD_TRACKS["VCP"], 2, 3, "VCP")
-    q.stub("VSS", q.pin(legs[-1], "b", BIAS_Y + 0.5), 3, EDGE_RIGHT["VSS"], False)
-
-    # tail and leg gates on risers beside the stacks
-    for device, gate in TAIL_STACK:
-        heads = [q.pin(f"{device}{r}", "g") for r in "AB"]
-        leg = [name for name in legs if q.devices[name][0].nets[1] == gate]
-        x = heads[0][0]
-        reach = [LOAD_TRACKS[gate]] if gate in LOAD_TRACKS else []
-        for name in leg:
-            point = q.pin(name, "g")
-            if abs(point[0] - x) > 1e-6:
-                q.via(*point, 2, gate)
-                q.hwire(2, point[1], point[0], x, gate)
-                point = (x, point[1], 2)
-            heads.append(point)
-        q.join(gate, 3, heads, x=x, reach=reach)
-        if gate == "VBN":
-            q.label(3, x, snap((heads[0][1] + heads[1][1]) / 2), gate)
-        if reach:
-            q.via(x, reach[0], 2, 3, gate)
-            gates[gate].append((x, reach[0], 2))
-    for net, points in gates.items():
-        q.join(net, 2, [p for p in points if p[2] == 1], y=LOAD_TRACKS[net], reach=[p[0] for p in points] + [riser[0]] * (net == "VCP"))
-
-    # mirror rows, the upper one turned round so its drains fall between
-    kind, w, l = unit("XMP0")
-    drains = defaultdict(list)
-    heads = []
-    for r, (pattern, row_y) in enumerate(zip(MIRROR_ROWS, MIRROR_Y)):
-        flip = r == 1
-        rail = snap(row_y + 0.5)
-        for j, branch in enumerate(pattern):
-            kind, w, l = array_unit("XMP", MIRROR_ROWS, branch)
-            x = array_x(j) + (l + 0.68 if flip else 0)
-            head = "top" if r == 0 else "bottom"
-            if branch == "d":
-                name = f"XMPD{r}{j}"
-                q.mos(name, kind, w, l, x, row_y, ("VDD", "VDD", "VDD"), flip_x=flip, head=head, head_at=0.06)
-                q.tie(name, "a")
-                sides = ("a", "b")
-            else:
-                name = f"XMP{branch}{'AB'[r]}{j}"
-                q.mos(name, kind, w, l, x, row_y, ("VDD", "NG", f"S{branch}"), flip_x=flip, head=head)
-                heads.append(q.pin(name, "g"))
-                point = q.pin(name, "b", row_y + 1.5)
-                q.stub(f"S{branch}", point, 2, LOAD_TRACKS[f"S{branch}"], True)
-                drains[f"S{branch}"].append(point[0])
-                sides = ("a",)
-            for side in sides:
-                q.via(q.devices[name][0].strip(side)[0], rail, 1, 2, "VDD")
-        q.rect(PSD, ARRAY_X - 0.18, row_y - 0.4, array_x(len(pattern) - 1) + l + 0.86, row_y + w + 0.4)
-        for x in NTAP_X:
-            q.via(x + 0.5, rail, 1, 2, "VDD")
-        q.hwire(2, rail, EDGE_LEFT["VDD"], NTAP_X[1] + 0.5, "VDD")
-        q.via(EDGE_LEFT["VDD"], rail, 2, 3, "VDD")
-    for x in NTAP_X:
-        q.tap(f"NTAP{x:g}", "ntap1", x, MIRROR_Y[0], 1.0, MIRROR_Y[1] + w - MIRROR_Y[0], "VDD")
-    q.join("VDD", 3, [vdd, (vdd[0], snap(MIRROR_Y[0] + 0.5), 2)], x=vdd[0])
-    q.rect(METAL[1], min(p[0] for p in heads) - 0.15, NG_BAR[0], max(p[0] for p in heads) + 0.15, NG_BAR[1], "NG")
-    ng = q.pin("XMH", "a", y + 0.15)
-    q.join("NG", 3, [ng, (ng[0], snap(sum(NG_BAR) / 2), 1)], x=ng[0])
-
-    for k in "01234":
-        xs = drains[f"S{k}"] + [q.pin(f"XMQ{k}", "b" if k == "0" else "a")[0]]
-        q.hwire(2, LOAD_TRACKS[f"S{k}"], min(xs), max(xs), f"S{k}")
+                q.hwire(2, input_track(r, net), min(spans[r, net]), max(spans[r, net]), net)
+        for net in MIRROR_TRACKS:
+            xs = spans["mirror", r, net]
+            if xs:
+                q.hwire(2, mirror_track(r, net), min(xs), max(xs), net)
+    return spans, outputs
 
 
 # ----------------------------------------------------------------------------
@@ -739,8 +870,15 @@ def island_y(net):
     return height if number in "34" else snap(QUAD - height)
 
 
-def drops(q, frames):
-    """Pixel trunks up to the capacitor islands, and the gate and detector risers."""
+def gate_riser(number):
+    """Where a pixel's gate trunk meets its Metal3 riser: the quad edge for
+    the left pixels, the slice's column for the right ones."""
+    return GATE_EDGE_X if number in "13" else snap(SLICE_X[number] + 0.15)
+
+
+def drops(q, frames, spans, outputs):
+    """Pixel trunks up to the capacitor islands, the gate lines to their
+    slices, and the detector risers to the gate tracks."""
     for number, f in frames.items():
         left = number in "13"
         island_x = ISLAND_X[0] if left else ISLAND_X[1]
@@ -755,21 +893,39 @@ def drops(q, frames):
             else:
                 q.via(island_x, top, 3, 6, net + number)
 
-        # gate line to its cascode drain
-        riser, jog = GATE_RISER_X[f.sx < 0], GATE_JOG[number]
-        out = q.pin(f"XMC{number}", "b")[0]
-        if abs(riser - q.pin("XMCMP" + number, "g")[0]) > 1e-6:
-            q.via(riser, f.y(PIXEL_TRUNKS["GATE"]), 2, 3, "GATE" + number)
-        q.vwire(3, riser, f.y(PIXEL_TRUNKS["GATE"]), jog, "GATE" + number)
-        q.via(riser, jog, 2, 3, "GATE" + number)
-        q.hwire(2, jog, riser, out, "GATE" + number)
+        # gate line: the left pixels cross to their slice on Metal4
+        column, *heights = outputs[number]
+        trunk = f.y(PIXEL_TRUNKS["GATE"])
+        if left:
+            y = GATE_M4_Y[number]
+            q.vwire(3, GATE_EDGE_X, trunk, y, "GATE" + number)
+            q.via(GATE_EDGE_X, y, 3, 4, "GATE" + number)
+            q.hwire(4, y, GATE_EDGE_X, column, "GATE" + number)
+            q.via(column, y, 3, 4, "GATE" + number)
+            heights.append(y)
+        else:
+            q.via(column, trunk, 2, 3, "GATE" + number)
+            heights.append(trunk)
+        q.vwire(3, column, min(heights), max(heights), "GATE" + number)
 
-        # detector to its input track
+        # detector to its gate track, the right ones through a Metal4 jog
         x, y, _ = q.pin("XMINJ" + number, "a", f.y(2.6))
-        track = GATE_TRACKS["DET" + number]
         q.via(x, y, 1, 3, "DET" + number)
+        track = GATE_TRACKS["DET" + number]
+        if not left:
+            jog = DET_JOG_Y[number]
+            q.vwire(3, x, y, jog, "DET" + number)
+            q.via(x, jog, 3, 4, "DET" + number)
+            q.hwire(4, jog, x, DET_COLUMN_X, "DET" + number)
+            q.via(DET_COLUMN_X, jog, 3, 4, "DET" + number)
+            x, y = DET_COLUMN_X, jog
         q.vwire(3, x, y, track, "DET" + number)
+        spans["DET" + number].append(x)
         q.via(x, track, 2, 3, "DET" + number)
+
+    spans["VREF"].append(VREF_LABEL_X)
+    for net, y in GATE_TRACKS.items():
+        q.hwire(2, y, min(spans[net]), max(spans[net]), net)
 
 
 # ----------------------------------------------------------------------------
@@ -807,15 +963,6 @@ def bands(q, frames):
         for net, x in edge.items():
             q.vwire(3, x, PIXEL_LINES[net], QUAD - PIXEL_LINES[net], net)
 
-    # amplifier VSS and VDD to the edge columns
-    left, right = (x + 0.39 for x in PTAP_X)
-    q.hwire(2, track(0, "VSS"), EDGE_LEFT["VSS"], left, "VSS")
-    q.via(EDGE_LEFT["VSS"], track(0, "VSS"), 2, 3, "VSS")
-    q.via(right, VSS_STRAP_Y, 1, 2, "VSS")
-    q.via(EDGE_RIGHT["VSS"], VSS_STRAP_Y, 2, 3, "VSS")
-    q.hwire(2, VSS_STRAP_Y, right, EDGE_RIGHT["VSS"], "VSS")
-
-    q.rect(NWELL, *NWELL_AMP)
     q.rect(TGO, 0, 0, QUAD, QUAD)
     q.rect(BOUNDARY, 0, 0, QUAD, QUAD)
 
@@ -827,10 +974,11 @@ def ports(q, frames):
     for number, f in frames.items():
         q.label(4, f.x(15.0), f.y(PIXEL_LINES["SEL"]), "SEL" + number)
         q.label(3, f.x(DET_X), f.y(8.0), "DET" + number)
-    q.label(2, VREF_LABEL_X + 0.2, GATE_TRACKS["VREF"], "VREF")
-    q.label(2, LOAD_CHAINS["1"] + 5.5, VPARK_Y, "VPARK")
-    for net in ("PD", "PD_N"):
-        q.label(2, 20.0, LOAD_TRACKS[net], net)
+    q.label(2, VREF_LABEL_X, GATE_TRACKS["VREF"], "VREF")
+    q.label(2, q.devices["XMT"][0].gate[0], VBN_LABEL_Y, "VBN")
+    q.label(2, PD_N_X, PD_N_JOG_Y, "PD_N")
+    q.label(2, strip_x(q, "XMK3", "b"), PARK_LINE, "VPARK")
+    q.label(2, q.pin("XMS3", "g")[0], PD_LINE, "PD")
 
 
 # ----------------------------------------------------------------------------
@@ -840,11 +988,10 @@ def build():
     q = Quad()
     frames = {"1": Frame(q, 0, QUAD, False, True, "1"), "2": Frame(q, QUAD, QUAD, True, True, "2"),
               "3": Frame(q, 0, 0, False, False, "3"), "4": Frame(q, QUAD, 0, True, False, "4")}
-    amplifier(q)
-    loads(q)
+    spans, outputs = amplifier(q)
     for number, f in frames.items():
         pixel(q, f, ISLAND_X[0] if number in "13" else QUAD - XG_RISER_X)
-    drops(q, frames)
+    drops(q, frames, spans, outputs)
     capacitors(q)
     bands(q, frames)
     ports(q, frames)

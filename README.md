@@ -101,19 +101,35 @@ The tests and the whole sign-off, the command that CI runs:
 
 ## 5 Quad layout
 
-The quad is drawn by layout/piaq_quad.py, which makes IHP's PCells (nmosHV, pmosHV, cmim, ptap1 and ntap1) one at a time in KLayout and places and wires them with gdstk. `make layout` writes build/layout/piaq_quad.gds, which is never committed, and the picture below. The quad measures 60 by 60 um. The amplifier fills the middle band. Its five input devices are drawn as two units each in two rows of seven, with a dummy at each end, and each branch's two units sit point-symmetric about the centre of the array. The five PMOS mirror loads repeat that pattern under the NWell, with the upper row turned round. Each pixel's injection device, gate compensation and switches take one corner of a pixel band, mirrored into the four corners. Sixteen 12.86 um cmim units cover the whole quad, one integration unit and three gain units for each pixel, with the bottom plates on one Metal5 sheet at VSS and each top plate dropping through a TopVia1 island in the centre channel. The gain capacitor is therefore three units in parallel where the schematic has one 22.31 um square, with 0.3 % less area, and LVS merges the units. The pixel controls and supplies run as Metal4 lines across both pixel bands, and every port is labelled once in the top cell.
+The quad is drawn by layout/piaq_quad.py, which makes IHP's PCells (nmosHV, pmosHV, cmim, ptap1 and ntap1) one at a time in KLayout and places and wires them with gdstk. `make layout` writes build/layout/piaq_quad.gds, which is never committed, and the picture below. The quad measures 60 by 60 um.
+
+The amplifier fills the middle band between the two pixel bands. Its eight NMOS input units, four for the shared branch and one for each pixel, sit in two rows of six with a dummy at each end. The eight PMOS mirror units repeat that pattern above them under the NWell, with the upper row turned round. In both arrays the shared branch's four units take the corners of the inner block, so their centroid is the centre of the array, and each pixel's unit sits next to the centre, point-symmetric to another pixel's (1 with 4, 2 with 3). A strip on the right holds one slice for each branch, with the NMOS cascode at the foot and the park switch, load switch and PMOS cascode in the NWell above it. One Metal3 column joins each slice's output to its pixel's gate line. The shared branch's cascodes are drawn with four and two fingers, and the tail device, its power-down switch and the cascode-bias leg stand in the strip's right column. Each pixel's injection device, gate compensation and switches take one corner of a pixel band, mirrored into the four corners, so the four injection devices are drawn alike. Sixteen 12.86 um cmim units cover the whole quad above the transistors, one integration unit and three gain units for each pixel, with the bottom plates on one Metal5 sheet at VSS and each top plate dropping through a TopVia1 island in the centre channel. The gain capacitor is therefore three units in parallel where the schematic has one 22.31 um square, with 0.3 % less area, and LVS merges the units. The pixel controls and supplies run as Metal4 lines across both pixel bands, and every port is labelled once in the top cell.
 
 ![Quad layout](doc/plots/quad_layout.png)
 
-The table gives the figures of `signoff run signoff/quad.toml` on the drawn quad. Injection efficiency is simulated on Magic's extraction, with wiring capacitance only.
+The table gives the figures of `signoff run signoff/quad.toml` on the drawn quad. Injection efficiency is simulated on Magic's extraction, with wiring capacitance only, and each corner prints the four pixels.
 
 | Figure | Result |
 |---|---|
 | DRC, KLayout deck of the kit | no violation |
-| LVS, Magic and netgen | 80 devices and 22 ports match |
+| LVS, Magic and netgen | 86 devices and 22 ports match |
 | Area | 3600 um2 |
-| Wiring capacitance | 630 fF in all; 10.7 fF on each integration node, 15 fF on each gain node, 20 to 22 fF on each gate line |
-| Injection efficiency, 100 nA, high gain | 0.99324 at tt, 0.99428 at slow_cold, 0.99180 at fast_hot (schematic 0.99232 at fast_hot) |
+| Wiring capacitance | 676 fF in all, of which 10.6 to 10.7 fF on each integration node, 15.1 to 15.6 fF on each gain node, 26.4, 20.4, 25.2 and 18.7 fF on gate lines 1 to 4, 12.8, 17.6, 11.6 and 16.2 fF on detector inputs 1 to 4 |
+| Injection efficiency, 100 nA, high gain | 0.99248 to 0.99256 at tt, 0.99360 to 0.99368 at slow_cold, 0.99084 to 0.99092 at fast_hot (schematic 0.99148 at fast_hot) |
 | Planted fault, the Via2 of the detector risers left out | caught by LVS |
 
-The wiring on the integration node is 4.3 % of the 0.25 pF integration unit, so the extracted quad's high-gain output will be about 4 % lower than the schematic's. The integration nodes of pixels 3 and 4 couple by 0.6 fF where their top plates drop side by side. signoff/piaq.toml still simulates the schematic quad, as signoff/pending records.
+The wiring on the integration node is 4.3 % of the 0.25 pF integration unit, so the extracted quad's high-gain output will be about 4 % lower than the schematic's. The gate lines of the left pixels cross the quad on Metal4 to their slices and carry about 6 fF more than the right ones, against 0.2 pF of gate compensation. The integration nodes of neighbouring pixels couple by 0.6 fF where their top plates drop side by side, and neighbouring gate lines by 0.5 fF.
+
+The steps take the wall-clock times below on the 8-core build host.
+
+| Step | Time |
+|---|---|
+| `make layout`, GDS and picture | 2 s, of which the script 0.7 s |
+| `signoff extract signoff/quad.toml` | 2 s |
+| DRC | 8 s |
+| LVS and extraction | 1.3 s each |
+| Injection efficiency at three corners | 43 s |
+| Planted fault | 3 s |
+| `signoff run signoff/quad.toml`, whole | 47 s |
+
+signoff/piaq.toml still simulates the schematic quad, as signoff/pending records.
