@@ -7,6 +7,8 @@ PIAQ column amplifier loop gain, Tian probe at the OTA output
 * piaq_csa.sp defines as separate subcircuits for this purpose.
 .include $ROOT/ip/piaq_csa.sp
 .include $ROOT/benches/inc/detector.sp
+* The pixel is drawn only inside the quad, so its schematic is the bus load.
+.include $ROOT/ip/piaq_pixel.sp
 .include $ROOT/benches/inc/array.sp
 
 .param gn=1

@@ -52,7 +52,7 @@ save all
 tran 1n 130.5u 0 5n
 wrdata frame.txt v(out) v(xdut.csaout) v(sel1) v(sel2) v(sel3) v(sel4) v(rst_n) v(int) v(pd)
 + v(det1) v(det2) v(det3) v(det4)
-+ v(xdut.xquad.xpix1.x) v(xdut.xquad.xpix2.x) v(xdut.xquad.xpix3.x) v(xdut.xquad.xpix4.x)
++ v(xdut.xquad.xpix1_x) v(xdut.xquad.xpix2_x) v(xdut.xquad.xpix3_x) v(xdut.xquad.xpix4_x)
 write frame.raw
 .endc
 

@@ -103,7 +103,7 @@ Xarr  vdd 0 col out vbn vpark pd pd_n vref piaq_array
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(out) v(xdut.csaout) v(xdut.xquad.xpix1.x) v(sel1) v(int) v(rst_n) v(photocurrent) v(stop_probe)
+save v(out) v(xdut.csaout) v(xdut.xquad.xpix1_x) v(sel1) v(int) v(rst_n) v(photocurrent) v(stop_probe)
 
 op
 let run_length = v(stop_probe)
@@ -118,7 +118,7 @@ while point < 16
   reset
   tran 1n $&run_length 0 5n
   set name = "lin_$&point"
-  wrdata {$name}.txt v(out) v(xdut.csaout) v(xdut.xquad.xpix1.x) v(sel1) v(int) v(rst_n) v(photocurrent)
+  wrdata {$name}.txt v(out) v(xdut.csaout) v(xdut.xquad.xpix1_x) v(sel1) v(int) v(rst_n) v(photocurrent)
   let point = point + 1
 end
 .endc

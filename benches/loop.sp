@@ -3,6 +3,7 @@ PIAQ loop: injection loop phase margin by Tian probes in the four gate lines
 * benches/loop.sp    Injection loop phase margin, Tian probes
 * ============================================================================
 
+.include $ROOT/ip/piaq_bias.sp
 .include $ROOT/benches/inc/detector.sp
 .include $ROOT/benches/inc/array.sp
 
@@ -51,25 +52,13 @@ RSEL3   SELS    SEL3    1k
 RSEL4   SELS    SEL4    1k
 
 * ----------------------------------------------------------------------------
-* Amplifier, pixels and wire loads as in piaq_quad
+* Quad with its gate lines opened
 * ----------------------------------------------------------------------------
-XAMP    VDD VSS VREF DET1 DET2 DET3 DET4 OUT1 OUT2 OUT3 OUT4 VBN VPARK PD PD_N
-+ piaq_amp5
-
-XPIX1   VDD VSS DET1 GATE1 VRST COL RST_N INT INT_N SEL1 GN GN_N piaq_pixel
-XPIX2   VDD VSS DET2 GATE2 VRST COL RST_N INT INT_N SEL2 GN GN_N piaq_pixel
-XPIX3   VDD VSS DET3 GATE3 VRST COL RST_N INT INT_N SEL3 GN GN_N piaq_pixel
-XPIX4   VDD VSS DET4 GATE4 VRST COL RST_N INT INT_N SEL4 GN GN_N piaq_pixel
-
-CWD1    DET1    VSS     8f
-CWD2    DET2    VSS     8f
-CWD3    DET3    VSS     8f
-CWD4    DET4    VSS     8f
-CWG1    GATE1   VSS     8f
-CWG2    GATE2   VSS     8f
-CWG3    GATE3   VSS     8f
-CWG4    GATE4   VSS     8f
-CWCOL   COL     VSS     12f
+* piaq.loop_bench writes piaq_quad_probed from the quad that signoff supplies:
+* OUTk is the amplifier side of gate line k and GATEk the gates it drives.
+XQUAD   VDD VSS VREF VRST DET1 DET2 DET3 DET4 COL RST_N INT INT_N
++ SEL1 SEL2 SEL3 SEL4 GN GN_N VBN VPARK PD PD_N OUT1 OUT2 OUT3 OUT4
++ GATE1 GATE2 GATE3 GATE4 piaq_quad_probed
 
 Xdet1   DET1 DETCOM piaq_detector iph={iph}
 Xdet2   DET2 DETCOM piaq_detector iph={iph}

@@ -52,17 +52,17 @@ Rsel    low_src   sel    1k
 Rcrst   low_src   crst   1k
 
 * ----------------------------------------------------------------------------
-* Quad, with pixel 1 on its own VRST line through an ammeter
+* Quad, with pixel 1's detector current through an ammeter
 * ----------------------------------------------------------------------------
-Xamp    vdd 0 vref det1 det2 det3 det4 gate1 gate2 gate3 gate4 vbn vpark pd pd_n piaq_amp5
-Xpix1   vdd 0 det1 gate1 vrst1 colq rst_n int int_n sel gn gn_n piaq_pixel
-Xpix2   vdd 0 det2 gate2 vrst colq rst_n int int_n sel gn gn_n piaq_pixel
-Xpix3   vdd 0 det3 gate3 vrst colq rst_n int int_n sel gn gn_n piaq_pixel
-Xpix4   vdd 0 det4 gate4 vrst colq rst_n int int_n sel gn gn_n piaq_pixel
-Vmeter  vrst  vrst1  0
+* The detector node carries the injection current of pixel 1 and, above
+* the integration window's band, only the node's own few femtofarads.
+.include $ROOT/ip/piaq_quad.sp
+Xquad   vdd 0 vref vrst det1 det2 det3 det4 colq rst_n int int_n sel sel sel sel gn gn_n
++       vbn vpark pd pd_n piaq_quad
+Vmeter  det1d det1  0
 Hmeter  inoise 0  Vmeter 1
 Rcolq   vcm   colq  1k
-Xd1     det1 detcom piaq_detector_quiet iph=100n
+Xd1     det1d detcom piaq_detector_quiet iph=100n
 Xd2     det2 detcom piaq_detector_quiet iph=100n
 Xd3     det3 detcom piaq_detector_quiet iph=100n
 Xd4     det4 detcom piaq_detector_quiet iph=100n

@@ -74,7 +74,7 @@ Xdet4   DET4 DETCOM piaq_detector iph={iph_run}
 .control
 set num_threads=1
 save v(DET1) v(DET2) v(DET3) v(DET4)
-save v(xquad.xpix1.x) v(xquad.xpix2.x) v(xquad.xpix3.x) v(xquad.xpix4.x)
+save v(xquad.xpix1_x) v(xquad.xpix2_x) v(xquad.xpix3_x) v(xquad.xpix4_x)
 
 * ----------------------------------------------------------------------------
 * Detector bias and swing at 100 nA
@@ -88,14 +88,14 @@ meas tran late1 avg v(DET1) from=5u to=6u
 meas tran late2 avg v(DET2) from=5u to=6u
 meas tran late3 avg v(DET3) from=5u to=6u
 meas tran late4 avg v(DET4) from=5u to=6u
-meas tran start1 find v(xquad.xpix1.x) at=6u
-meas tran start2 find v(xquad.xpix2.x) at=6u
-meas tran start3 find v(xquad.xpix3.x) at=6u
-meas tran start4 find v(xquad.xpix4.x) at=6u
-meas tran end1 find v(xquad.xpix1.x) at=8.5u
-meas tran end2 find v(xquad.xpix2.x) at=8.5u
-meas tran end3 find v(xquad.xpix3.x) at=8.5u
-meas tran end4 find v(xquad.xpix4.x) at=8.5u
+meas tran start1 find v(xquad.xpix1_x) at=6u
+meas tran start2 find v(xquad.xpix2_x) at=6u
+meas tran start3 find v(xquad.xpix3_x) at=6u
+meas tran start4 find v(xquad.xpix4_x) at=6u
+meas tran end1 find v(xquad.xpix1_x) at=8.5u
+meas tran end2 find v(xquad.xpix2_x) at=8.5u
+meas tran end3 find v(xquad.xpix3_x) at=8.5u
+meas tran end4 find v(xquad.xpix4_x) at=8.5u
 let bias1 = 1000 * (late1 - 1.2)
 let bias2 = 1000 * (late2 - 1.2)
 let bias3 = 1000 * (late3 - 1.2)
@@ -137,14 +137,14 @@ let moving = tran1.moving
 alterparam iph_run = 10n
 reset
 tran 10n 8.6u
-meas tran start1 find v(xquad.xpix1.x) at=6u
-meas tran start2 find v(xquad.xpix2.x) at=6u
-meas tran start3 find v(xquad.xpix3.x) at=6u
-meas tran start4 find v(xquad.xpix4.x) at=6u
-meas tran end1 find v(xquad.xpix1.x) at=8.5u
-meas tran end2 find v(xquad.xpix2.x) at=8.5u
-meas tran end3 find v(xquad.xpix3.x) at=8.5u
-meas tran end4 find v(xquad.xpix4.x) at=8.5u
+meas tran start1 find v(xquad.xpix1_x) at=6u
+meas tran start2 find v(xquad.xpix2_x) at=6u
+meas tran start3 find v(xquad.xpix3_x) at=6u
+meas tran start4 find v(xquad.xpix4_x) at=6u
+meas tran end1 find v(xquad.xpix1_x) at=8.5u
+meas tran end2 find v(xquad.xpix2_x) at=8.5u
+meas tran end3 find v(xquad.xpix3_x) at=8.5u
+meas tran end4 find v(xquad.xpix4_x) at=8.5u
 setplot const
 let dim1 = tran2.start1 - tran2.end1
 let dim2 = tran2.start2 - tran2.end2

@@ -4,6 +4,8 @@ PIAQ column settling after a dark pixel
 * ============================================================================
 
 .include $ROOT/benches/inc/detector.sp
+* The pixel is drawn only inside the quad, so its schematic is the bus load.
+.include $ROOT/ip/piaq_pixel.sp
 .include $ROOT/benches/inc/array.sp
 
 .param gn=1

@@ -124,7 +124,7 @@ def lin(args):
         reads = {}
         for name, node, direction in (("output", "v(out)", "fall"),
                                       ("amplifier", "v(xdut.csaout)", "fall"),
-                                      ("pixel", "v(xdut.xquad.xpix1.x)", "rise")):
+                                      ("pixel", "v(xdut.xquad.xpix1_x)", "rise")):
             (samples,) = sample_reads(wave.time, wave[node], select, direction=direction)
             if len(samples) != 2:
                 raise MeasurementError(f"{path.name}: {len(samples)} reads of {node}, "

@@ -85,7 +85,7 @@ def write_lin_point(folder, index, current, output, amplifier, pixel, window=2.5
         rows.append(f"{t:.9e} {levels[0]:.9e} {levels[1]:.9e} {levels[2]:.9e} "
                     f"{sel:.3f} {integrate:.3f} {rst_n:.3f} {photocurrent:.6e}")
     path = folder / f"lin_{index}.txt"
-    path.write_text(" time v(out) v(xdut.csaout) v(xdut.xquad.xpix1.x) v(sel1) v(int) v(rst_n)"
+    path.write_text(" time v(out) v(xdut.csaout) v(xdut.xquad.xpix1_x) v(sel1) v(int) v(rst_n)"
                     " v(photocurrent)\n" + "\n".join(rows) + "\n")
     return path
 
