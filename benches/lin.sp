@@ -99,6 +99,11 @@ Xd3   det3 detcom piaq_detector iph={iph}
 Xd4   det4 detcom piaq_detector iph={iph}
 Xarr  vdd 0 col out vbn vpark pd pd_n vref piaq_array
 
+* Plain Newton from the initial guess failed at one photocurrent point of
+* the extracted quad at slow_cold, and the fallback transient op stopped on
+* a timestep too small. Gmin stepping from the start converges.
+.option noopiter
+
 .control
 set num_threads=1
 set wr_singlescale

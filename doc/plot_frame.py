@@ -32,7 +32,7 @@ def main(source, target):
     figure, axes = plt.subplots(4, 1, figsize=(8, 8), sharex=True)
 
     for number in range(1, 5):
-        axes[0].plot(time, trace(f"v(xdut.xquad.xpix{number}.x)"), label=f"pixel {number}")
+        axes[0].plot(time, trace(f"v(xdut.xquad.xpix{number}_x)"), label=f"pixel {number}")
     axes[0].set_ylabel("integration node (V)")
     axes[0].legend(fontsize=7, ncol=4)
 

@@ -69,7 +69,7 @@ def frame(args):
     for number, select in enumerate(selects, start=1):
         rises = edges(wave.time, select, "rise")[-2:]
         falls = edges(wave.time, select, "fall")[-2:]
-        node = wave[f"v(xdut.xquad.xpix{number}.x)"]
+        node = wave[f"v(xdut.xquad.xpix{number}_x)"]
         pixel = [value_at(wave.time, node, edge - 1e-9) for edge in rises]
         column = [value_at(wave.time, wave["v(xdut.csaout)"], edge - 1e-9) for edge in falls]
         output = [value_at(wave.time, wave["v(out)"], edge - 1e-9) for edge in falls]
