@@ -13,6 +13,11 @@ shown with a failing case, and the plan was changed. Findings PR1 and PR2
 came up while the first-cut blocks were sized and change the architecture,
 so they are recorded here in the same form.
 
+The first cut was then simulated against the array it sits in, which gave
+the second round of section 3, and the park level that came out of it was
+reviewed on its own (section 4). Section 5 holds the cases of a second
+reading of the plan, each with what the simulation showed.
+
 2 Findings
 ==========
 
@@ -161,3 +166,212 @@ signoff/pending until it exists.
        VPARK in its place. VBP serves only the column amplifier and buffer,
        and a series switch holds its line through power-down.
      - wake row at every corner; powerdown_current row.
+
+3 Second round: the first cut against the array
+================================================
+
+Each finding below was measured on the schematic of the first cut, with the
+project's own cells, at the corner named. The figures in the last column are
+from the sign-off run named in the README, on the extracted quad.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR14
+     - The park line is shared by all 72 quads of a column, about 157 pF of
+       injection gates behind their park switches, but a 3 nA replica drove
+       it and the benches loaded it with 0.8 pF. With the column dark at
+       sleep entry, VPARK fell from 2.26 V to 1.17 V at slow_cold, and
+       wake-up took 3.48 us there and 4.46 us at fast_hot.
+     - high
+     - The gates are parked above the brightest gate and the line is pulled
+       up by a PMOS pass device (section 4). The array include carries the
+       other 71 quads as kit devices on VPARK and VBN, dark, bright or half
+       and half.
+     - wake_up row with the column load; wake_after_dark,
+       wake_after_bright_low_gain and wake_after_long_sleep rows at every
+       corner.
+   * - DR15
+     - A pixel whose bias sits 1 mV or more below VREF carries no current at
+       10 nA and reads dark. Over 30 samples at tt, 33 of 120 pixels were
+       cut off at 10 nA and 14 passed 1.2 V at 100 nA, while the bias spread
+       row passed at 1.88 mV.
+     - high
+     - The shared branch is sized for its share of the spread (PR3), and the
+       offset bench counts both losses. A trim of the shared branch is left
+       to later work.
+     - pixels_cut_off and pixels_over_range stretch rows; bias_spread row.
+   * - DR16
+     - PMOS switches with their sources near VDD were driven from 3.3 V at a
+       3.6 V supply. They leaked about 1 nA a quad into VPARK, and the held
+       mirror gate rose from 2.83 V to 3.53 V in a 30 ms sleep at fast_hot.
+     - medium
+     - Controls swing to VDD at every corner. Held lines are shown after a
+       30 ms sleep.
+     - the corners' vctrl; wake_after_long_sleep row.
+   * - DR17
+     - In sleep the column amplifier pulls its output and the output bus to
+       VDD, so its reset and gain switches hold VDD from gate to drain.
+     - medium
+     - VDD across a device is allowed. The frame bench prints the largest
+       voltage across any two terminals of any device of the channel.
+     - device_stress row (missed, see the pending list).
+   * - DR18
+     - The linearity bench swept time at 100 nA, which hides every error that
+       depends on current and left a start-of-integration transient at its
+       dark point (range 1.04 V).
+     - medium
+     - Photocurrent swept at a fixed 2.5 us in both gains.
+     - linear_range and inl rows.
+   * - DR19
+     - The loop probe sat in one gate line. With all four lines driven
+       together the margin at 100 nA and slow_cold was 63.5 degrees against
+       70.2 degrees, and the gain margin fell from 53 to 24 dB.
+     - medium
+     - Probes in all four lines, pixel 1 alone and all four together. The
+       row takes the lower margin.
+     - phase_margin row.
+   * - DR20
+     - The column amplifier's reset loop, unity feedback onto the bus, had
+       no stability figure.
+     - medium
+     - The csa bench also breaks the loop with CRST high, in both gains.
+     - column_stability row.
+   * - DR21
+     - The frame rows judged only the first frame after power-up, which
+       starts from a transient operating point with a 10 us wake.
+     - medium
+     - The judged frame follows 104 us of sleep and a 3 us wake. The first
+       frame is printed beside it. With the first-cut park level the judged
+       frame read 0.79 V for its 70 nA pixel at tt.
+     - frame and frame_typical rows.
+   * - DR22
+     - The planted power-down fault also collapsed the frame, and its patch
+       no longer applied without fuzz.
+     - low
+     - The patch is regenerated, and a subtler slip is added that only the
+       wake rows catch (the park level's pass-gate switch on PD_N).
+     - fault check of the channel configuration.
+
+4 Review of the park level and power-down
+==========================================
+
+The revised park level and power-down were worked through concrete cases by
+one reviewer with only the specification and the plan, with single-device
+checks on the kit's hv models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR23
+     - An NMOS source follower with its body at VSS cannot park high. With
+       its gate on a 3.0 V supply even W/L of 100/1 reaches only 2.06 V at
+       slow_cold, 0.20 V under the gate of a 100 nA pixel.
+     - high
+     - A PMOS pass device lifts the line (PR4).
+     - wake rows at slow_cold; wake bench prints VPARK at release.
+   * - DR24
+     - A gate parked above its working level injects through the whole sleep
+       if the drain is held at VRST, 193 to 219 nA a pixel, which a pd bench
+       reading only VDD does not see.
+     - high
+     - Reset and integrate switches both open in sleep. The wake state
+       closes the reset switch at once.
+     - powerdown_current row with the VRST current beside it; sequencer
+       tests of the sleep outputs.
+   * - DR25
+     - The 480 nA low-gain full scale puts its gate 75 to 80 mV above a park
+       level set at 2.5 times 100 nA, so a bright low-gain column dumps about
+       13 pC onto VPARK at sleep entry.
+     - medium
+     - The replica runs at 5.5 times the 120 nA high-gain full scale.
+     - wake_after_bright_low_gain row.
+   * - DR26
+     - With switches at the foot of the tails, the column's 72 tails draw
+       their gate charge from VBN at wake. VBN fell from 0.793 V to 0.725 V
+       at slow_cold and a tail reached 43 % of its current in 0.2 us.
+     - medium
+     - The quad's tail switch and its cascode-bias switch sit above their
+       devices, whose sources stay on VSS.
+     - wake rows with the column's tails on VBN.
+   * - PR3
+     - The four pixels of a quad share the error of the common branch. Each
+       unit device of a branch contributes 1.32 mV at tt (measured with the
+       mismatch of all other devices off), so the shared branch alone gave
+       half the variance of every pixel, 1.87 mV in all.
+     - medium
+     - The shared branch is four unit devices at four times the unit
+       current, its mirror diode four loads wide. The tail grew from 3.2 to
+       4.0 uA, 0.48 uA a unit. The spread is 1.31 mV over the 120 pixels of
+       30 samples, and the mirror pole moved up, so the common-mode loop
+       margin rose from 63.5 to 72.6 degrees at slow_cold.
+     - bias_spread, phase_margin and quad_power rows.
+   * - PR4
+     - A pass device under a nA amplifier adds the amplifier's pole to a line
+       whose own pole sits at a few hundred hertz in sleep, and at nA the
+       loop either rings or cannot deliver the 160 pC of a dark column in
+       time. A comparator version drove VPARK to 3.17 V at tt, since its
+       sense replica answered only after about 100 us.
+     - high
+     - The pass device's gate is tied to a quarter-size copy while awake and
+       coupled to VPARK by 0.25 pF in sleep, so the pass device lifts the
+       line back to the level it left. It holds about 7 nA and carries
+       80 uA when the dark column pulls VPARK down by 1.2 V.
+     - wake rows, all four, at every corner; powerdown_current row.
+
+5 Cases of a second reading of the plan
+========================================
+
+The cases below were found by reading the plan, without simulation. Each was
+then run on the shortest bench that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 42
+
+   * - Case
+     - Failing case
+     - Held
+     - Outcome
+   * - C1
+     - The linearity bench swept time at 100 nA, so an injection error that
+       depends on photocurrent drops out of the endpoint line.
+     - yes
+     - Swept in photocurrent (DR18). With 91 dB of amplifier gain the
+       pixel node bends about 1.0 mV at slow_cold in high gain, not the
+       6 mV that a 60 dB amplifier would give.
+   * - C2
+     - Detector biases below VREF cut dim pixels off and biases above it
+       take bright pixels over range, and no bench showed either.
+     - yes
+     - Counted by the offset bench (DR15). The shared branch was resized
+       (PR3), and 27 % of pixels are still cut off at 10 nA before trim.
+       The count stays a stretch row.
+   * - C3
+     - Gates held through sleep wake up low after dark frames or a long
+       sleep, and the loop lifts them slowly.
+     - yes
+     - The gates are parked high and lifted (DR14, PR4). Wake-up after dark
+       frames and after 30 ms of sleep is shown at every corner.
+   * - C4
+     - A probe in one gate line misses the common mode of all four loops.
+     - yes
+     - Probes in all four lines (DR19).
+   * - C5
+     - VBP collapses in sleep and its column-long load is missing.
+     - in part
+     - VBP serves only the column amplifier and buffer, so it has no
+       column-long load, and a series switch holds it through sleep (PR2).
+       The missing column load was real for VPARK and VBN (DR14, DR26).

@@ -217,6 +217,41 @@ only 11 mV above the gate of a 480 nA low-gain pixel at slow_cold, less than
 the recovery shortfall of section 1.19. The replica now runs at 5.5 times
 the 120 nA high-gain full scale (660 nA), 43 to 54 mV above that gate.
 
+1.21 Judged frame after a real sleep
+------------------------------------
+
+Once the frame bench judged the frame that follows 104 us of sleep, the
+first-cut park level let the injection gates sink below their working
+level during sleep. At release every detector stood 7 to 10 mV under VREF,
+so the injection devices were cut off, and the loops lifted the gates on a
+10 mV error for more than 3 us, into integration. The 70 nA pixel read
+0.79 V and the 80 nA pixel 0.93 V at tt, while the first frame after
+power-up read 1.02 V. The park level of section 1.17 brings the judged
+frame to 0.98 to 0.99 V.
+
+1.22 Inner node of the park replica stack
+-----------------------------------------
+
+The device-stress print of the frame bench gave 6.53 V across the park
+replica's lower device at slow_cold, at the first wake edge. The replica was
+two devices of L = 60 um in series, and their inner node has almost no
+capacitance of its own. When VPARK stepped up by 0.1 V at release, the
+gate charge that the quasi-static model hands to the source and drain was
+dumped into that node, which rose to 6.5 V and decayed over a microsecond.
+The replica is one device of L = 120 um, and the print falls to the
+control-line figure of section 1.23.
+
+1.23 Control lines driven past the rails
+----------------------------------------
+
+The frame bench finds up to 13.9 mV more than VDD across a device at
+fast_hot and 12.7 mV at tt, in the first frame, and 7.6 mV at tt in the
+judged frame. At the start of reset the integration node, read at VCM, is
+joined to the injection drain, which falls by about 1 V, and the reset
+switches' gate capacitance pulls RST_N 8 to 14 mV below VSS for a few
+nanoseconds through the 1 kOhm driver. GN rises 5 mV above VDD in the same
+way during the column reads. The row is open.
+
 2 Benches
 =========
 
@@ -345,3 +380,47 @@ instead of cutting it off, since the pixel must then inject 10 nA more into
 its shunt (gate at 2.04 V against 1.90 V at tt, dark). The pixel is cut off
 with its common terminal 1 mV above VREF, and its gate then sits at 0.54 to
 0.71 V over the corners.
+
+2.15 Clock edges in a long sleep
+--------------------------------
+
+The frame bench with 104 us of sleep took 10 minutes at tt, and 132,000 of
+its 168,000 time points lay in the sleep. Every clock edge through the
+adc_bridge is a breakpoint of the analog solver. A digital oscillator cut
+the sleep's points by six, but Icarus then reported time reversals whenever
+the analog solver rejected a step after a clock event. The clock source now
+pauses between the frames, which the sequencer's sleep state does not need,
+and the bench takes about 4 minutes.
+
+2.16 A statistic from one value a sample
+----------------------------------------
+
+The offset bench first printed bias_mv for all four pixels, and the
+sign-off tool refused the row, since a sigma over samples takes one value
+a sample. The row takes pixel 1, and the other three are printed beside it
+under their own names.
+
+2.17 Control-language substitution
+----------------------------------
+
+ngspice read $k.x inside a vector name and $line[acmag] inside an alter as
+list subscripts, and does not expand a variable inside a variable name
+($bias$k). The loops were written out for the four pixels, and the loop
+bench alters each probe by name.
+
+2.18 Every node of a frame
+--------------------------
+
+The device-stress print needs every terminal voltage of the channel. With
+every vector saved, the kit's hv devices add seven inner nodes each, and
+the first rawfile held 976 vectors and 1.3 GB. Pausing the clock cut it to
+480 MB, which the post step reads in about 0.6 GB of memory. ngspice offers
+no save list that keeps subcircuit nets and drops device-inner nodes.
+
+2.19 Operating point of the lin bench on the extracted quad
+-----------------------------------------------------------
+
+With the drawn quad, the operating point of one photocurrent point at
+slow_cold in high gain failed, and the transient fallback stopped with a
+timestep too small at VREF. Gmin stepping from the start (noopiter), as in
+the quad benches, converges at every point.
