@@ -11,10 +11,11 @@ frame bench: a sequenced frame of the channel after a real sleep
 
 * The sequencer starts in sleep, where every integration node is isolated and
 * has no DC path. The operating point then falls back to ngspice's transient
-* start, with the injection gates near 0 V as at power-up, and the 10 us wake
-* of the first frame brings the loop up from there. That frame is only
-* printed. The judged frame starts 104 us after the first one ends, with the
-* 3 us wake of every later frame.
+* start, with the injection gates near 0 V as at power-up. After reset the
+* channel wakes for 10 us to set the park level, sleeps for 10 us, and the
+* first frame's 10 us wake brings the loop up. That frame is only printed.
+* The judged frame starts 104 us after the first one ends, with the 3 us
+* wake of every later frame.
 
 * ----------------------------------------------------------------------------
 * Supplies, references and bias
@@ -32,10 +33,10 @@ Ibias   0  ibias  1u
 * ----------------------------------------------------------------------------
 * Sequencer, channel, detectors and array
 * ----------------------------------------------------------------------------
-* Starts at 1 us and 121 us, integration of 100 clocks, and the clock
+* Starts at 21 us and 141 us, integration of 100 clocks, and the clock
 * paused in the sleep between the frames.
 Xseq  pd pd_n rst_n int int_n sel1 sel2 sel3 sel4 gn gn_n crst
-+     piaq_sequencer_drive count=100 gain=1 tstart=1u tperiod=120u pause_from=20u pause_to=119u
++     piaq_sequencer_drive count=100 gain=1 tstart=21u tperiod=120u pause_from=40u pause_to=139u
 Xdut  vdd 0 ibias vref vrst vcm det1 det2 det3 det4 pd pd_n rst_n int int_n
 +     sel1 sel2 sel3 sel4 gn gn_n crst out col vbn vpark piaq_channel
 Xd1   det1 detcom piaq_detector iph=100n
@@ -49,7 +50,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save all
-tran 1n 130.5u 0 5n
+tran 1n 150.5u 0 5n
 wrdata frame.txt v(out) v(xdut.csaout) v(sel1) v(sel2) v(sel3) v(sel4) v(rst_n) v(int) v(pd)
 + v(det1) v(det2) v(det3) v(det4)
 + v(xdut.xquad.xpix1_x) v(xdut.xquad.xpix2_x) v(xdut.xquad.xpix3_x) v(xdut.xquad.xpix4_x)

@@ -15,6 +15,7 @@ pd bench: supply current of the channel in power-down
 * path at every integration node and at the column bus. Then a hold, and
 * sleep at the sequencer's levels from tsleep.
 .param edge    = 2n
+.param tclk    = 25n
 .param tintend = 4u
 .param tsleep  = 5u
 
@@ -35,8 +36,9 @@ Ibias   0  ibias  1u
 * ----------------------------------------------------------------------------
 * Controls: reset, hold, then sleep
 * ----------------------------------------------------------------------------
+* PD_N falls one clock after PD rises, as the sequencer drives them.
 Vpd     pd_src    0  PWL(0 0 {tsleep} 0 {tsleep + edge} {vctrl})
-Vpd_n   pd_n_src  0  PWL(0 {vctrl} {tsleep} {vctrl} {tsleep + edge} 0)
+Vpd_n   pd_n_src  0  PWL(0 {vctrl} {tsleep + tclk} {vctrl} {tsleep + tclk + edge} 0)
 Vrst_n  rst_n_src 0  PWL(0 0 {tsleep} 0 {tsleep + edge} {vctrl})
 Vint    int_src   0  PWL(0 {vctrl} {tintend} {vctrl} {tintend + edge} 0)
 Vint_n  int_n_src 0  PWL(0 0 {tintend} 0 {tintend + edge} {vctrl})

@@ -40,10 +40,11 @@ Ibias   0  ibias  1u
 * ----------------------------------------------------------------------------
 * Controls at the sequencer's levels
 * ----------------------------------------------------------------------------
+* PD_N falls one clock after PD rises, as the sequencer drives them.
 * Sleep opens both pixel switches (RST_N high, INT low) and releases CRST.
 * The wake state closes the reset switch and CRST at once.
 Vpd     pd_src    0  PWL(0 0 {tsleep} 0 {tsleep + edge} {vctrl} {twake} {vctrl} {twake + edge} 0)
-Vpd_n   pd_n_src  0  PWL(0 {vctrl} {tsleep} {vctrl} {tsleep + edge} 0 {twake} 0 {twake + edge} {vctrl})
+Vpd_n   pd_n_src  0  PWL(0 {vctrl} {tsleep + tclk} {vctrl} {tsleep + tclk + edge} 0 {twake} 0 {twake + edge} {vctrl})
 Vrst_n  rst_n_src 0  PWL(0 0 {tint} 0 {tint + edge} {vctrl} {thold} {vctrl} {thold + edge} 0
 +                        {tsleep} 0 {tsleep + edge} {vctrl} {twake} {vctrl} {twake + edge} 0)
 Vint    int_src   0  PWL(0 {vctrl} {tgap} {vctrl} {tgap + edge} 0)

@@ -51,10 +51,11 @@ Ibias    0  ibias  1u
 * ----------------------------------------------------------------------------
 * Controls at the sequencer's levels
 * ----------------------------------------------------------------------------
+* PD_N falls one clock after PD rises, as the sequencer drives them.
 Vpd     pd_src    0  PWL(0 0 {tsleep1} 0 {tsleep1 + edge} {vctrl} {twake1} {vctrl} {twake1 + edge} 0
 +                        {tsleep2} 0 {tsleep2 + edge} {vctrl} {twake2} {vctrl} {twake2 + edge} 0)
-Vpd_n   pd_n_src  0  PWL(0 {vctrl} {tsleep1} {vctrl} {tsleep1 + edge} 0 {twake1} 0 {twake1 + edge} {vctrl}
-+                        {tsleep2} {vctrl} {tsleep2 + edge} 0 {twake2} 0 {twake2 + edge} {vctrl})
+Vpd_n   pd_n_src  0  PWL(0 {vctrl} {tsleep1 + tclk} {vctrl} {tsleep1 + tclk + edge} 0 {twake1} 0 {twake1 + edge} {vctrl}
++                        {tsleep2 + tclk} {vctrl} {tsleep2 + tclk + edge} 0 {twake2} 0 {twake2 + edge} {vctrl})
 Vrst_n  rst_n_src 0  PWL(0 0 {tint1} 0 {tint1 + edge} {vctrl} {thold1} {vctrl} {thold1 + edge} 0
 +                        {tsleep1} 0 {tsleep1 + edge} {vctrl} {twake1} {vctrl} {twake1 + edge} 0
 +                        {tint2} 0 {tint2 + edge} {vctrl} {thold2} {vctrl} {thold2 + edge} 0

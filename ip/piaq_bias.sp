@@ -35,11 +35,11 @@ XMK3   nk3    VBN    nk4    VSS  sg13_hv_nmos w=0.5u l=20u  ng=1 ad=0.17p  as=0.
 XMK4   nk4    VBN    nk5    VSS  sg13_hv_nmos w=0.5u l=20u  ng=1 ad=0.17p  as=0.17p  pd=1.68u ps=1.68u
 XMK5   nk5    VBN    nk6    VSS  sg13_hv_nmos w=0.5u l=20u  ng=1 ad=0.17p  as=0.17p  pd=1.68u ps=1.68u
 XMK6   nk6    VBN    VSS    VSS  sg13_hv_nmos w=0.5u l=20u  ng=1 ad=0.17p  as=0.17p  pd=1.68u ps=1.68u
-XMUD   pbias  pbias  VDD    VDD  sg13_hv_pmos w=0.5u l=0.6u ng=1 ad=0.17p  as=0.17p  pd=1.68u ps=1.68u $ quarter copy of the pass device
-XMU    VPARK  pgate  VDD    VDD  sg13_hv_pmos w=2u   l=0.6u ng=1 ad=0.68p  as=0.68p  pd=4.68u ps=4.68u $ 7 nA held, 80 uA with the gate 1.2 V down
+XMUD   pbias  pbias  VDD    VDD  sg13_hv_pmos w=1.3u l=1.2u ng=1 ad=0.44p  as=0.44p  pd=3.28u ps=3.28u $ third of the pass device, same length
+XMU    VPARK  pgate  VDD    VDD  sg13_hv_pmos w=4u   l=1.2u ng=1 ad=1.36p  as=1.36p  pd=8.68u ps=8.68u $ W/L 3.3 lifts the dark column; 4.8 um2 halves the ratio spread
 
-* The first cut of 2 x 44u assumed the full x4 of the pass device. Its short
-* channel gives x2.5 to x3, 7 nA, and the stack is trimmed to that current.
+* The replica's W/L of 0.3/120 sets VPARK at the density of the injection
+* device at about 680 nA for the pass device's 8 to 9 nA.
 * One long device, not a stack: the inner node of a stack has almost no
 * capacitance, and at the wake edge the partitioned gate charge lifted it to
 * 6.5 V at slow_cold.
@@ -54,6 +54,7 @@ XMR    VPARK  VPARK  VREF   VSS  sg13_hv_nmos w=0.3u l=120u ng=1 ad=0.102p as=0.
 * sleep, so none is used. Only p+ junctions touch the floating gate, and
 * their leakage turns the pass device off.
 XMW    pbias  PD     pgate  VDD  sg13_hv_pmos w=0.3u l=0.6u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ small, 2 mV of charge on the gate
-XCU    pgate  VPARK  cap_cmim w=12.86u l=12.86u                                                       $ 0.25 pF, gate follows VPARK to 97 %
+XCU1   pgate  VPARK  cap_cmim w=12.86u l=12.86u                                                       $ 0.5 pF in all, gate follows VPARK to 95 %
+XCU2   pgate  VPARK  cap_cmim w=12.86u l=12.86u
 
 .ends piaq_bias

@@ -25,6 +25,8 @@ module piaq_sequencer (
     // State times in clocks of 25 ns
     // ------------------------------------------------------------------------
 
+    localparam int PARK_CLOCKS       = 400;
+    localparam int MIN_SLEEP_CLOCKS  = 400;
     localparam int WAKE_CLOCKS       = 120;
     localparam int FIRST_WAKE_CLOCKS = 400;
     localparam int RESET_CLOCKS      = 20;
@@ -34,6 +36,7 @@ module piaq_sequencer (
     localparam int SEL_FIRST_CLOCK   = 5;
 
     typedef enum logic [3:0] {
+        PARK,
         SLEEP,
         WAKE,
         RESET,
@@ -76,6 +79,8 @@ module piaq_sequencer (
     // A count of zero is run as one clock instead of wrapping to 4096.
     always_comb begin
         case (state)
+            PARK:                    last_count = 12'(PARK_CLOCKS - 1);
+            SLEEP:                   last_count = 12'(MIN_SLEEP_CLOCKS - 1);
             WAKE:                    last_count = first_frame ? 12'(FIRST_WAKE_CLOCKS - 1)
                                                               : 12'(WAKE_CLOCKS - 1);
             RESET, PIXEL_RESET:      last_count = 12'(RESET_CLOCKS - 1);
@@ -93,19 +98,23 @@ module piaq_sequencer (
 
     always_ff @(posedge CLK or negedge RESET_N) begin
         if (!RESET_N) begin
-            state       <= SLEEP;
+            state       <= PARK;
             count       <= 12'd0;
             pixel       <= 2'd0;
             first_frame <= 1'b1;
             frame_count <= 12'd0;
             frame_gain  <= 1'b0;
         end else if (state == SLEEP) begin
-            count <= 12'd0;
             pixel <= 2'd0;
-            // INT_COUNT is taken without a synchronizer, so it must be
-            // static when START rises.
-            if (start_sync[1]) begin
+            if (count != last_count) begin
+                count <= count + 12'd1;
+            // A start is taken only once the sleep has lasted long enough for
+            // the park level to lift the column's gates; an earlier one is
+            // ignored. INT_COUNT is taken without a synchronizer, so it must
+            // be static when START rises.
+            end else if (start_sync[1]) begin
                 state       <= WAKE;
+                count       <= 12'd0;
                 frame_count <= INT_COUNT;
                 frame_gain  <= gain_sync[1];
             end
@@ -114,6 +123,7 @@ module piaq_sequencer (
         end else begin
             count <= 12'd0;
             case (state)
+                PARK:        state <= SLEEP;
                 WAKE: begin
                     state       <= RESET;
                     first_frame <= 1'b0;
@@ -145,6 +155,7 @@ module piaq_sequencer (
     // ------------------------------------------------------------------------
 
     logic       next_pd;
+    logic       next_pd_n;
     logic       next_rst_n;
     logic       next_int;
     logic [4:1] next_sel;
@@ -152,6 +163,7 @@ module piaq_sequencer (
 
     always_comb begin
         next_pd    = 1'b0;
+        next_pd_n  = 1'b1;
         next_rst_n = 1'b1;
         next_int   = 1'b0;
         next_sel   = 4'b0000;
@@ -161,12 +173,17 @@ module piaq_sequencer (
         next_crst  = 1'b1;
         case (state)
             // Both pixel switches open in sleep, so a gate parked above its
-            // working level cannot draw current from VRST.
+            // working level cannot draw current from VRST. PD_N falls one
+            // clock after PD rises, so the park level's pass gate is let go
+            // before the park switches pull VPARK down.
             SLEEP: begin
                 next_pd    = 1'b1;
+                next_pd_n  = (count == 12'd0);
                 next_crst  = 1'b0;
             end
-            WAKE, HOLD: next_rst_n = 1'b0;
+            // After reset the channel wakes once, so that the park level's
+            // pass gate is set from its copy before the first sleep.
+            PARK, WAKE, HOLD: next_rst_n = 1'b0;
             RESET, PIXEL_RESET: begin
                 next_rst_n = 1'b0;
                 next_int   = 1'b1;
@@ -185,8 +202,9 @@ module piaq_sequencer (
     // Output registers
     // ------------------------------------------------------------------------
 
-    // Complements are registered too. The outputs lag the state by one
-    // clock, which shifts no duration.
+    // Complements are registered too, and PD_N differs from the complement
+    // of PD only in the first clock of sleep. The outputs lag the state by
+    // one clock, which shifts no duration.
     always_ff @(posedge CLK or negedge RESET_N) begin
         if (!RESET_N) begin
             PD    <= 1'b1;
@@ -200,7 +218,7 @@ module piaq_sequencer (
             CRST  <= 1'b0;
         end else begin
             PD    <= next_pd;
-            PD_N  <= !next_pd;
+            PD_N  <= next_pd_n;
             RST_N <= next_rst_n;
             INT   <= next_int;
             INT_N <= !next_int;

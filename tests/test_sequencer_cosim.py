@@ -25,6 +25,8 @@ COMPLEMENTS = [("pd", "pd_n"), ("int", "int_n"), ("gn", "gn_n")]
 # Sequence from the state table, in clocks
 # ----------------------------------------------------------------------------
 
+PARK_CLOCKS       = 400
+MIN_SLEEP_CLOCKS  = 400
 WAKE_CLOCKS       = 120
 FIRST_WAKE_CLOCKS = 400
 RESET_CLOCKS      = 20
@@ -32,6 +34,8 @@ HOLD_CLOCKS       = 4
 CRST_CLOCKS       = 4
 SEL_CLOCKS        = 5
 START_LATENCY     = 3
+START_CLOCKS      = 4
+RESET_RELEASE     = 105e-9
 
 # Outputs may cross half swing only this long after a rising clock edge,
 # which covers the bridge delays and half of the 2 ns ramp.
@@ -51,8 +55,10 @@ class Case:
 
 
 CASES = {
-    "repeated_starts": Case(count=7, gain=1, vctrl=3.3, tstart=0.5e-6, tperiod=5e-6, tstop=22.5e-6, frames=2),
-    "long_count": Case(count=1234, gain=0, vctrl=3.0, tstart=1e-6, tperiod=1.0, tstop=45.5e-6, frames=1),
+    # starts during the wake after reset, the first sleep, a frame and the
+    # shortest sleep, all ignored, and two taken
+    "repeated_starts": Case(count=7, gain=1, vctrl=3.3, tstart=6e-6, tperiod=5e-6, tstop=60e-6, frames=2),
+    "long_count": Case(count=1234, gain=0, vctrl=3.0, tstart=21e-6, tperiod=1.0, tstop=67.5e-6, frames=1),
 }
 
 
@@ -91,20 +97,33 @@ def levels(active, gain):
 
 
 def expected_cycles(case, edges):
-    """Levels after each rising clock edge, and the first cycle of every frame."""
+    """Levels after each rising clock edge, and the first cycle and start time
+    of every frame.
+
+    After reset the channel wakes for PARK_CLOCKS, then sleeps. A start is
+    taken only once a sleep has lasted MIN_SLEEP_CLOCKS, and PD_N stays high
+    in the first clock of every sleep.
+    """
     sleep = {"pd"}
     cycles = [levels(sleep, 0) for _ in edges]
-    starts, last = [], -10
+    released = next(k for k, edge in enumerate(edges) if edge > RESET_RELEASE)
+    for k in range(released, released + PARK_CLOCKS):
+        cycles[k] = levels({"rst", "crst"}, 0)
+    last = released + PARK_CLOCKS - 1
+    if last + 1 < len(cycles):
+        cycles[last + 1]["pd_n"] = True
+    starts = []
     time = case.tstart
     while time < case.tstop:
         first_edge = next((k for k, edge in enumerate(edges) if edge > time), None)
         if first_edge is None:
             break
-        begin = first_edge + START_LATENCY
-        # A start pulse of 4 clocks that overlaps the end of a frame could be
-        # taken late, so the cases keep their starts clear of it.
-        assert not begin - 2 <= last + 2 <= begin + 3, f"start at {time:g} s straddles a frame end"
-        if begin >= last + 2:
+        # the state machine sees the synchronized pulse at these edges
+        seen = range(first_edge + START_LATENCY - 1, first_edge + START_LATENCY - 1 + START_CLOCKS)
+        ready = last + MIN_SLEEP_CLOCKS + 1
+        assert not seen[0] < ready <= seen[-1], f"start at {time:g} s straddles the end of a sleep"
+        if seen[0] >= ready:
+            begin = seen[0] + 1
             wake = FIRST_WAKE_CLOCKS if not starts else WAKE_CLOCKS
             phases = frame_phases(wake, case.count)
             for offset, active in enumerate(phases):
@@ -112,8 +131,10 @@ def expected_cycles(case, edges):
                     cycles[begin + offset] = levels(active, case.gain)
             for k in range(begin + len(phases), len(cycles)):
                 cycles[k] = levels(sleep, case.gain)
-            starts.append(begin)
             last = begin + len(phases) - 1
+            if last + 1 < len(cycles):
+                cycles[last + 1]["pd_n"] = True
+            starts.append((begin, time))
         time += case.tperiod
     return cycles, starts
 
@@ -263,9 +284,24 @@ def test_outputs_move_only_just_after_clock_edges(simulated):
 
 def test_complements(simulated):
     case, time, signals, clock, edges, samples = simulated
-    for k, level in enumerate(logic(case, samples)):
+    level = logic(case, samples)
+    for k, state in enumerate(level):
         for name, complement in COMPLEMENTS:
-            assert level[name] != level[complement], f"{name} and {complement} agree at cycle {k}"
+            if (name, state[name], state[complement]) == ("pd", True, True):
+                assert k > 0 and not level[k - 1]["pd"], f"PD and PD_N both high past the first clock of sleep, cycle {k}"
+                continue
+            assert state[name] != state[complement], f"{name} and {complement} agree at cycle {k}"
+
+
+def test_pd_n_falls_one_clock_after_pd_rises(simulated):
+    case, time, signals, clock, edges, samples = simulated
+    threshold = case.vctrl / 2
+    rises = [moment for moment, up in crossings(time, signals["pd"], threshold) if up]
+    falls = [moment for moment, up in crossings(time, signals["pd_n"], threshold) if not up]
+    assert len(rises) == case.frames + 1, f"PD rose {len(rises)} times"
+    assert len(falls) == len(rises)
+    for rise, fall in zip(rises, falls):
+        assert fall - rise == pytest.approx(CLOCK, abs=TIME_TOLERANCE)
 
 
 def test_reset_switch_opens_only_for_the_gap_while_awake(simulated):
@@ -294,8 +330,9 @@ def test_state_durations(simulated):
     case, time, signals, clock, edges, samples = simulated
     threshold = case.vctrl / 2
     edge = {name: crossings(time, signals[name], threshold) for name in OUTPUTS}
-    start = case.tstart
-    for frame in range(case.frames):
+    _, starts = expected_cycles(case, edges)
+    assert len(starts) == case.frames
+    for frame, (_, start) in enumerate(starts):
         wake = FIRST_WAKE_CLOCKS if frame == 0 else WAKE_CLOCKS
         power_up = first_edge(edge["pd"], False, start)
         int_rise = first_edge(edge["int"], True, power_up)
@@ -323,7 +360,5 @@ def test_state_durations(simulated):
         for name, (duration, clocks) in measured.items():
             assert duration == pytest.approx(clocks * CLOCK, abs=TIME_TOLERANCE), \
                 f"frame {frame}: {name} lasts {duration:g} s, not {clocks} clocks"
-        if frame == 0:
-            latency = power_up - start
-            assert 87.5e-9 < latency < 87.5e-9 + EDGE_WINDOW, f"PD fell {latency:g} s after start"
-        start = power_down
+        latency = power_up - start
+        assert 87.5e-9 < latency < 87.5e-9 + EDGE_WINDOW, f"frame {frame}: PD fell {latency:g} s after start"

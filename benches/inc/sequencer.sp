@@ -17,11 +17,14 @@
 *            the clock stops over this span, which must lie in a sleep
 *
 * Rising clock edges are at 12.5 ns + k * 25 ns and reset is released at
-* 105 ns. Each start pulse is 100 ns long. A start at a multiple of 25 ns
-* lands halfway between edges, and PD falls 87.5 ns after it. PD rises
-* again count + 525 clocks later in the first frame after reset and
-* count + 245 clocks later in the others. A start during a frame is ignored,
-* so tperiod may be shorter than a frame.
+* 105 ns. The channel then wakes for 10 us to set the park level and sleeps,
+* and a start is taken only after 10 us of sleep, so the first start must
+* come after 20.1 us. Each start pulse is 100 ns long. A start at a multiple
+* of 25 ns lands halfway between edges, and PD falls 87.5 ns after it. PD
+* rises again count + 525 clocks later in the first frame after reset and
+* count + 245 clocks later in the others, and PD_N falls one clock after PD
+* rises. A start during a frame or the first 10 us of a sleep is ignored, so
+* tperiod may be shorter than a frame.
 *
 * Every clock edge through the bridge is a breakpoint of the analog solver,
 * and a long sleep spent most of a frame bench's time points on them. The
