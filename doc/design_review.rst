@@ -264,7 +264,13 @@ from the sign-off run named in the README, on the extracted quad.
 
 The revised park level and power-down were worked through concrete cases by
 one reviewer with only the specification and the plan, with single-device
-checks on the kit's hv models.
+checks on the kit's hv models (DR23 to DR26). The park level that was built
+(PR4) differs from the plan's, so it went to a second reviewer with only the
+specification, the plan and its netlist, who worked it on a reduced quad
+bench with the kit's models (DR27 to DR30). That reviewer found it sound on
+a 30 ms sleep (the pass gate moves 1 to 2 mV), on a bright column pushing
+VPARK up, on 100 mV of supply ripple, and on its stability (no ringing at
+any corner).
 
 .. list-table::
    :header-rows: 1
@@ -330,6 +336,44 @@ checks on the kit's hv models.
        line back to the level it left. It holds about 7 nA and carries
        80 uA when the dark column pulls VPARK down by 1.2 V.
      - wake rows, all four, at every corner; powerdown_current row.
+   * - DR27
+     - A sleep of a few microseconds leaves VPARK near its low point, since
+       the park switches lift the dark gates only as fast as they conduct.
+       After a 2 us sleep at fast_hot VPARK stood at 1.32 V at release and
+       wake-up took 3.70 us (3.18 us at tt). The sequencer slept until the
+       next start, so such a sleep could occur.
+     - high
+     - The sequencer takes a start only after 10 us of sleep and ignores an
+       earlier one.
+     - wake_after_short_sleep row at every corner; sequencer tests with
+       starts during the shortest sleep.
+   * - DR28
+     - The sequencer left reset in sleep, so the pass gate was never set
+       from its copy and held what the supply ramp left. VPARK settled at
+       3.47 V at fast_hot, and 217 nA ran through the replica into VREF until
+       the first wake, against the 20 nA power-down limit.
+     - high
+     - After reset the sequencer wakes the channel for 10 us before the
+       first sleep.
+     - sequencer tests of the outputs after reset; powerdown_current row,
+       whose bench sleeps after an awake spell as the sequencer does.
+   * - DR29
+     - If the park switches close while the pass gate is still tied to its
+       copy, the copy bleeds away the kick. With PD_N falling 150 ns before
+       PD rises, wake-up took 3.09 us at slow_cold.
+     - medium
+     - PD rises one clock before PD_N falls at sleep entry.
+     - sequencer test of the edge order; every wake and pd bench drives the
+       same order.
+   * - DR30
+     - The pass device of W/L 2/0.6 against its copy spread the park level
+       by 23 to 36 mV (sigma), so in 2 of 40 samples it sat a few millivolts
+       under the gate of a 480 nA low-gain pixel.
+     - low
+     - The pass pair is four times the area at L = 1.2 um, which halves the
+       spread, and the coupling capacitor is doubled to 0.5 pF. Not rerun
+       under mismatch.
+     - none under mismatch; the wake rows at the nominal corners.
 
 5 Cases of a second reading of the plan
 ========================================
