@@ -36,7 +36,7 @@ Ibias   0  ibias  1u
 * Starts at 21 us and 141 us, integration of 100 clocks, and the clock
 * paused in the sleep between the frames.
 Xseq  pd pd_n rst_n int int_n sel1 sel2 sel3 sel4 gn gn_n crst
-+     piaq_sequencer_drive count=100 gain=1 tstart=21u tperiod=120u pause_from=40u pause_to=139u
++     piaq_sequencer_drive count=100 gain=1 tstart=21u tperiod=120u pause_from=50u pause_to=139u
 Xdut  vdd 0 ibias vref vrst vcm det1 det2 det3 det4 pd pd_n rst_n int int_n
 +     sel1 sel2 sel3 sel4 gn gn_n crst out col vbn vpark piaq_channel
 Xd1   det1 detcom piaq_detector iph=100n
