@@ -26,12 +26,18 @@ def rows(path):
         yield dict(zip(names, cells))
 
 
-def netlist(status):
-    if "schematic" in status:
-        return "schematic"
-    if "extracted" in status or "layout" in status:
-        return "extracted layout"
-    return "none"
+# Benches of the column alone load the bus with one schematic pixel. Every
+# other bench takes the drawn quad's extraction, and signoff marks them as
+# schematic only because the column and bias tree are not drawn.
+COLUMN_ROWS = ("Column amplifier phase margin", "Column settling")
+
+
+def netlist(row):
+    if not row["Worst"]:
+        return "none"
+    if row["Row"].startswith(COLUMN_ROWS):
+        return "schematic column"
+    return "extracted quad, schematic column and bias"
 
 
 def main(path, label):
@@ -41,7 +47,7 @@ def main(path, label):
         worst = f"{row['Worst']} {row['Unit']}".strip() if row["Worst"] else "not measured"
         status = row["Status"].replace(" on the schematic", "")
         print(f"| {row['Row']} | {row['Limit']} {row['Unit']} | {worst} | {row['Where'] or '-'} "
-              f"| {netlist(row['Status'])} | {status} | {label} |")
+              f"| {netlist(row)} | {status} | {label} |")
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@ PIAQ is a quad-share buffered direct injection (QSBDI) pixel cell and its column
 
 ```
                  VREF   VRST          PD/PD_N RST_N INT/INT_N GN/GN_N SEL1..4 CRST
-                   |      |                 from the sequencer, 0 to VCTRL
+                   |      |                 from the sequencer, 0 to VDD  
   DET1..4 ---+-----|------|----------------------------------------------+
              |  +--v------v-------------------------------------------+  |
              |  | piaq_quad                                           |  |
@@ -24,7 +24,7 @@ PIAQ is a quad-share buffered direct injection (QSBDI) pixel cell and its column
   IBIAS (1 uA) --> piaq_bias: VBN, VBP held in power-down, VPARK pull-up
 ```
 
-The channel (ip/piaq_channel.sp) has the ports below. Controls swing from 0 to VCTRL, the lower of VDD and 3.3 V, and GN high selects high gain in both the pixel and the column amplifier.
+The channel (ip/piaq_channel.sp) has the ports below. Controls swing from 0 to VCTRL, which equals VDD, since the array's row drivers run from VDD, and GN high selects high gain in both the pixel and the column amplifier.
 
 | Port | Level | Function |
 |---|---|---|
@@ -36,70 +36,34 @@ The channel (ip/piaq_channel.sp) has the ports below. Controls swing from 0 to V
 | OUT | 1.4 to 2.6 V | buffer output onto the 2 pF output bus |
 | COL, VBN, VPARK | | column bus, tail bias and park level shared with the other quads of the column |
 
-The quad takes VPARK and no VBP: it biases its own cascodes, so no column-long VBP line has to recover at wake, and VBP serves only the column amplifier and buffer.
+The quad takes VPARK and no VBP. It biases its own cascodes, so no column-long VBP line has to recover at wake, and VBP serves only the column amplifier and buffer.
 
-## 2 Results
+In sleep every injection gate of the column is parked on VPARK, above the gate of the brightest pixel in either gain, so each loop slews its gate down at wake, which is its fast direction. The bias tree holds VPARK with a replica at the density of an injection device at about 680 nA, fed by a PMOS pass device. While the channel is awake the pass gate is tied to a copy of the pass device. In sleep it floats on 0.5 pF to VPARK, so when the column's dark gates pull the line down at sleep entry the pass device lifts it back, with about 80 uA, to the level it left. The tail switches of the quad sit above their tail devices, whose gate charge then stays in place through sleep.
 
-The table gives every row of the specification with its limit, the worst figure over the corners and samples that the row runs, where that figure was found, the netlist it came from and the run that made it. All figures in the table are from the schematic. The quad is drawn (section 5) and is signed off alone by signoff/quad.toml, but the channel runs still take its schematic. Rows not met stand in signoff/pending with their reasons, and stretch rows gate nothing. The table is written by doc/results_table.py from the run's spec table. The awake channel draws 89.6 uA from VDD at fast_hot in the reset state (pd bench, same run, schematic), which no row bounds.
+## 2 Operation
 
-| Row | Limit | Worst | Corner | Netlist | Status | Run |
-|---|---|---|---|---|---|---|
-| Injection efficiency, 100 nA, high gain | at least 0.97  | 0.99224 | fast_hot | schematic | met | CI run of commit b059357 |
-| Detector-bias spread before trim, sigma | at most 4 mV | 2.1807 mV | tt, sigma of 30 samples | schematic | met | CI run of commit b059357 |
-| Wake-up to 1 mV of final detector bias, 100 nA | at most 3 us | 1.2098 us | fast_hot | schematic | met | CI run of commit b059357 |
-| Linear output range, both gains | at least 1.2 V | 1.0418 V | slow_cold gn=1 | schematic | missed | CI run of commit b059357 |
-| INL over the linear range, both gains | at most 2.4 mV | 2.6168 mV | slow_cold gn=1 | schematic | missed | CI run of commit b059357 |
-| Active quad power, detector and bench currents excluded | at most 17 uW | 11.008 uW | tt | schematic | met | CI run of commit b059357 |
-| Power-down current of quad and column | at most 20 nA | 10.278 nA | fast_hot | schematic | met | CI run of commit b059357 |
-| Integrated output, model against transistors | at most 1 % | not measured | - | none | not measured | CI run of commit b059357 |
-| Shared amplifier DC gain | at least 46 dB | 91.231 dB | slow_cold | schematic | met | CI run of commit b059357 |
-| Injection loop phase margin, 10 nA and 100 nA | at least 45 deg | 70.155 deg | slow_cold iph=1e-07 | schematic | met | CI run of commit b059357 |
-| Column amplifier phase margin, both gains | at least 45 deg | 75.115 deg | fast_hot gn=1 | schematic | met | CI run of commit b059357 |
-| Sequenced frame, output scaled to 100 nA, high gain | at least 0.95, at most 1.05 V | 1.0279 V | tt | schematic | met | CI run of commit b059357 |
-| Sequenced frame over corners, output scaled to 100 nA | at least 0.85, at most 1.15 V | 1.1395 V | fast_hot | schematic | met | CI run of commit b059357 |
-| Self-checking sequencer bench, failed checks | at most 0  | not measured | - | none | not measured | CI run of commit b059357 |
-| Outputs unknown after reset in Icarus | at most 0  | not measured | - | none | not measured | CI run of commit b059357 |
-| Sequencer setup slack, slow corner | at least 0 ns | not measured | - | none | not measured | CI run of commit b059357 |
-| Sequencer hold slack, fast corner | at least 0 ns | not measured | - | none | not measured | CI run of commit b059357 |
-| Sequencer routing violations | at most 0  | not measured | - | none | not measured | CI run of commit b059357 |
-| Readout noise, estimate from .noise and kT/C | at most 300 uV | 3915.8 uV | fast_hot | schematic | missed (stretch) | CI run of commit b059357 |
-| Column settling to 1 mV, both gains | at most 125 ns | 244.83 ns | slow_cold gn=1 | schematic | missed (stretch) | CI run of commit b059357 |
+The sequencer runs from a 40 MHz clock, and its state times are counts of that clock. The table gives each state's duration and the controls that are active in it. PD_N, INT_N and GN_N are the complements of PD, INT and GN, except that PD_N falls one clock after PD rises at each entry into sleep, so that the park level's pass gate is released before the park switches close.
 
-The frame of that run at tt is below (schematic): the loop comes up from power-up in the 10 us first wake, holds every detector within 0.8 mV of VREF through integration (0.07 mV after the first 0.5 us), and the four pixels (100, 90, 80 and 70 nA) read 1.022 to 1.028 V when scaled to 100 nA.
+| State | Duration | Active controls |
+|---|---|---|
+| Park | 10 us, once after reset | RST_N |
+| Sleep | at least 10 us, then until start | PD |
+| Wake | 3 us, 10 us in the first frame after reset | RST_N |
+| Reset | 0.5 us | RST_N, INT |
+| Integrate | 2.5 us, set by a count | INT |
+| Gap | 25 ns | none |
+| Hold | 0.1 us | RST_N |
+| Read signal, each pixel | 250 ns | RST_N, a CRST pulse, then SEL of that pixel |
+| Pixel reset | 0.5 us | RST_N, INT |
+| Read reset level, each pixel | 250 ns | RST_N, a CRST pulse, then SEL of that pixel |
 
-![Frame at tt](doc/plots/frame_tt.png)
+A start is taken only after 10 us of sleep, and a start during a frame or an earlier part of the sleep is ignored. The 10 us gives the park level time to lift a dark column's gates. The Park state after reset sets the pass gate of the park level from its copy before the first sleep. A pixel's output is its signal read minus its reset-level read.
 
-CI (`.ci/run` on a clean clone with an empty HOME) took 156 s of wall time on 8 cores for commit b059357, of which the sign-off run took 133 s.
+## 3 Results
 
-## 3 Setting up
+RESULTS_PLACEHOLDER
 
-The project needs these tools on the machine: ngspice 45 with XSPICE d_cosim and its Icarus support, Icarus Verilog, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 with pytest (and matplotlib for the plots), GNU make, and `signoff`, the sign-off command. The last line that `signoff run` prints is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
-
-One frame at the typical corner, with a PNG of its waveforms in doc/plots/frame_tt.png:
-
-    make frame-plot
-
-The tests and the whole sign-off, the command that CI runs:
-
-    make check
-
-`make layout` draws the quad into build/layout/piaq_quad.gds and redraws its picture, doc/plots/quad_layout.png. `make tables` writes the gm/ID tables, `make sizes` prints every block's first-cut sizes from them, `make cosim` builds the sequencer for d_cosim, and `make bench BENCH=lin CORNER=slow_cold` runs one bench at one corner. `.ci/run` installs what is missing, builds everything from source and runs `make check` with an empty HOME.
-
-## 4 Repository
-
-| Folder | Contents |
-|---|---|
-| ip/ | one SPICE file for each block, and the quad and channel levels |
-| layout/ | the quad's layout script, which places the kit's PCells and wires them |
-| rtl/ | the sequencer and its d_cosim wrapper |
-| benches/ | one ngspice deck for each bench, and the shared detector, array and sequencer includes |
-| sizing/ | the gm/ID sweep and one sizing script for each block |
-| piaq/ | measurement code (waveforms, settling, wake-up, frame reads, INL) |
-| signoff/ | the locked limits, the sign-off configuration and the pending list |
-| tests/ | pytest tests, written cases, and planted faults |
-| doc/ | design review, design failures and plots |
-
-## 5 Quad layout
+## 4 Quad layout
 
 The quad is drawn by layout/piaq_quad.py, which makes IHP's PCells (nmosHV, pmosHV, cmim, ptap1 and ntap1) one at a time in KLayout and places and wires them with gdstk. `make layout` writes build/layout/piaq_quad.gds, which is never committed, and the picture below. The quad measures 60 by 60 um.
 
@@ -132,4 +96,38 @@ The steps take the wall-clock times below on the 8-core build host.
 | Planted fault | 3 s |
 | `signoff run signoff/quad.toml`, whole | 47 s |
 
-signoff/piaq.toml still simulates the schematic quad, as signoff/pending records.
+The channel's configuration, signoff/piaq.toml, lists the drawn quad as a leaf cell, so every channel bench that holds the quad simulates this extraction.
+
+## 5 Crossings
+
+Each block's shortest bench was run once, outside CI, at the crossings of the specification's ranges that the corners do not cover: slow process at 85 C and 3.0 V, fast process at 85 C and 3.0 V, slow process at -40 C and 3.6 V, and the passives' corners against the transistors'. The figures and the run that made them are in the crossings record, doc/crossings.rst.
+
+## 6 Setting up
+
+The project needs these tools on the machine: ngspice 45 with XSPICE d_cosim and its Icarus support, Icarus Verilog, the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout with IHP's PCell library, Python 3.11 with its venv module, GNU make, and `signoff`, the sign-off command. Both commands below first build a virtual environment in build/venv from requirements.txt, which pins pytest, matplotlib, gdstk, klayout and numpy, so they run on a fresh machine with an empty HOME. The last line that `signoff run` prints is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+
+One frame at the typical corner, with a PNG of its waveforms in doc/plots/frame_tt.png:
+
+    make frame-plot
+
+The tests and the whole sign-off, the command that CI runs:
+
+    make check
+
+`make layout` draws the quad into build/layout/piaq_quad.gds and redraws its picture, doc/plots/quad_layout.png. `make tables` writes the gm/ID tables, `make sizes` prints every block's first-cut sizes from them, `make cosim` builds the sequencer for d_cosim, and `make bench BENCH=lin CORNER=slow_cold` runs one bench at one corner. `make crossings` runs each block's shortest bench at the crossings of section 5, outside CI. `.ci/run` installs the Debian packages that the build uses (make, patch, rsync) and runs `make check`.
+
+## 7 Repository
+
+| Folder | Contents |
+|---|---|
+| ip/ | one SPICE file for each block, and the quad and channel levels |
+| layout/ | the quad's layout script, which places the kit's PCells and wires them |
+| rtl/ | the sequencer and its d_cosim wrapper |
+| benches/ | one ngspice deck for each bench, and the shared detector, array and sequencer includes |
+| sizing/ | the gm/ID sweep and one sizing script for each block |
+| piaq/ | measurement code (waveforms, rawfiles, settling, wake-up, frame reads, INL, device stress) and the loop bench's command |
+| signoff/ | the locked limits, the sign-off configuration and the pending list |
+| tests/ | pytest tests, written cases, and planted faults |
+| crossings/ | the crossings runner and its configuration with the passive corners |
+| doc/ | design review, design failures, crossings record, plots and their generators |
+
