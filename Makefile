@@ -62,8 +62,12 @@ doc/plots/quad_layout.png: doc/plot_layout.py $(QUAD_GDS)
 bench: all
 	$(SIGNOFF) sim signoff/piaq.toml $(BENCH) --corner $(CORNER)
 
+# signoff sim exits 1 when a row of the bench is missed, and the frame bench
+# carries an open row, so its status does not stop the plot. The plot fails
+# by itself when the run wrote no waveform.
 frame-plot: all
-	$(SIGNOFF) sim signoff/piaq.toml frame --corner tt
+	rm -f build/signoff/piaq.sim.frame/spec/frame/tt/frame.txt
+	$(SIGNOFF) sim signoff/piaq.toml frame --corner tt || echo "frame-plot: signoff sim reported a missed row or a failed run"
 	$(PYTHON) doc/plot_frame.py build/signoff/piaq.sim.frame/spec/frame/tt/frame.txt doc/plots/frame_tt.png
 
 # Each block's shortest bench at the crossings of the specification's ranges,

@@ -262,15 +262,14 @@ from the sign-off run named in the README, on the extracted quad.
 4 Review of the park level and power-down
 ==========================================
 
-The revised park level and power-down were worked through concrete cases by
-one reviewer with only the specification and the plan, with single-device
-checks on the kit's hv models (DR23 to DR26). The park level that was built
-(PR4) differs from the plan's, so it went to a second reviewer with only the
-specification, the plan and its netlist, who worked it on a reduced quad
-bench with the kit's models (DR27 to DR30). That reviewer found it sound on
-a 30 ms sleep (the pass gate moves 1 to 2 mV), on a bright column pushing
-VPARK up, on 100 mV of supply ripple, and on its stability (no ringing at
-any corner).
+The revised park level and power-down were worked through concrete cases
+against the specification and the plan alone, with single-device checks on
+the kit's hv models (DR23 to DR26). The park level that was built (PR4)
+differs from the plan's, so it was reviewed again against the specification,
+the plan and its netlist alone, on a reduced quad bench with the kit's models
+(DR27 to DR30). That review found it sound on a 30 ms sleep (the pass gate
+moves 1 to 2 mV), on a bright column pushing VPARK up, on 100 mV of supply
+ripple, and on its stability (no ringing at any corner).
 
 .. list-table::
    :header-rows: 1

@@ -1,0 +1,125 @@
+=======================
+PIAQ crossings record
+=======================
+
+1 Runs
+======
+
+The corners of the sign-off pair slow transistors with cold and a low
+supply, and fast transistors with heat and a high supply. Each block's
+shortest bench was also run once at the crossings that the specification's
+ranges allow beside them. The runs were made by ``make crossings``
+(crossings/run.py) on the tree of commit b9e46a7, with the drawn quad
+extracted and the column amplifier, buffer and bias tree on the schematic.
+The passive corners come from crossings/piaq_passives.toml, which adds them
+to the channel's configuration outside CI.
+
+The crossings are named as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 16 10 10 20
+
+   * - Crossing
+     - Transistors
+     - Temperature
+     - Supply
+     - Resistors and capacitors
+   * - S85L
+     - slow
+     - 85 C
+     - 3.0 V
+     - high value (wcs)
+   * - F85L
+     - fast
+     - 85 C
+     - 3.0 V
+     - low value (bcs)
+   * - S-40H
+     - slow
+     - -40 C
+     - 3.6 V
+     - high value (wcs)
+   * - FWCS
+     - fast
+     - 85 C
+     - 3.6 V
+     - high value (wcs)
+   * - SBCS
+     - slow
+     - -40 C
+     - 3.0 V
+     - low value (bcs)
+
+2 Figures
+=========
+
+The table gives each bench's row figure at each crossing, with the worst
+over the values that the row runs. Every binding row holds at every
+crossing. The stretch row column_settling is missed at four of the five, as
+it is at the corners, and stays listed as pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 10 10 10 10 10 10
+
+   * - Row (bench)
+     - Limit
+     - S85L
+     - F85L
+     - S-40H
+     - FWCS
+     - SBCS
+   * - Injection efficiency (inj)
+     - 0.97 min
+     - 0.9928
+     - 0.9908
+     - 0.9936
+     - 0.9929
+     - 0.9917
+   * - Loop phase margin, deg (loop)
+     - 45 min
+     - 77.3
+     - 77.1
+     - 73.0
+     - 77.1
+     - 73.0
+   * - Column phase margin, deg (csa)
+     - 45 min
+     - 68.5
+     - 65.3
+     - 64.4
+     - 65.5
+     - 66.3
+   * - Column settling, ns (settle)
+     - 125 max, stretch
+     - 186
+     - 144
+     - 126
+     - 157
+     - 122
+   * - Wake-up, us (wake)
+     - 3 max
+     - 1.01
+     - 0.98
+     - 0.55
+     - 0.96
+     - 1.13
+   * - Power-down current, nA (pd)
+     - 20 max
+     - 11.8
+     - 12.3
+     - 16.5
+     - 12.5
+     - 5.3
+
+3 Notes
+=======
+
+The power-down current is highest at slow and cold with the 3.6 V supply,
+16.5 nA, against 12.4 nA at the fast and hot corner where the specification
+states the limit. The keep-alive and park legs draw more from the higher
+supply while leakage is low. VPARK is lowest with low-value passives at slow
+and cold, 2.05 V at release, and wake-up is then 1.13 us. The 10 nA wake-up
+printed beside the row is 0.39 to 2.04 us. No block stopped working at a
+crossing, so no case was added as a row.
