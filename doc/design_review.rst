@@ -131,9 +131,10 @@ signoff/pending until it exists.
      - medium
      - Switch gates are driven from VCTRL, at most 3.3 V. Power-down switches
        are NMOS at the foot of each path with L of 0.6 um or more. No
-       inverter or control-driven PMOS sits on VDD.
-     - frame bench at fast and hot prints the largest gate-to-channel voltage
-       of any device.
+       inverter or control-driven PMOS sits on VDD. Superseded by DR16 and
+       DR26: controls swing to VDD, no device may see more than VDD, and
+       the quad's tail switches sit above their devices.
+     - device_stress row of the frame bench at every corner.
    * - DR12
      - When INT and RST_N switch on one edge near dark at slow and cold, both
        switches conduct for about 0.2 ns and VRST feeds 0.1 to 0.2 fC into the
