@@ -320,9 +320,10 @@ ripple, and on its stability (no ringing at any corner).
      - medium
      - The shared branch is four unit devices at four times the unit
        current, its mirror diode four loads wide. The tail grew from 3.2 to
-       4.0 uA, 0.48 uA a unit. The spread is 1.31 mV over the 120 pixels of
-       30 samples, and the mirror pole moved up, so the common-mode loop
-       margin rose from 63.5 to 72.6 degrees at slow_cold.
+       4.0 uA, 0.48 uA a unit. On the extracted quad the spread is 1.33 mV
+       over the 120 pixels of 30 samples at tt, and the mirror pole moved
+       up, so the common-mode loop margin at slow_cold rose from 63.5 to
+       72.6 degrees on the schematic and is 73.0 degrees extracted.
      - bias_spread, phase_margin and quad_power rows.
    * - PR4
      - A pass device under a nA amplifier adds the amplifier's pole to a line

@@ -6,7 +6,7 @@ PIAQ is a quad-share buffered direct injection (QSBDI) pixel cell and its column
 
 ```
                  VREF   VRST          PD/PD_N RST_N INT/INT_N GN/GN_N SEL1..4 CRST
-                   |      |                 from the sequencer, 0 to VDD  
+                   |      |                 from the sequencer, 0 to VDD
   DET1..4 ---+-----|------|----------------------------------------------+
              |  +--v------v-------------------------------------------+  |
              |  | piaq_quad                                           |  |
@@ -61,7 +61,47 @@ A start is taken only after 10 us of sleep, and a start during a frame or an ear
 
 ## 3 Results
 
-RESULTS_PLACEHOLDER
+The table gives every row of the specification and every project row with its limit, the worst figure over the corners and samples that the row runs, where that figure was found, the netlist it came from and the run that made it. Every bench that holds the quad simulates the drawn quad's extraction (section 4), with the column amplifier, buffer and bias tree on the schematic. The column's own benches load the bus with one schematic pixel. Rows not met stand in signoff/pending with their reasons, and stretch rows gate nothing. The table is written by doc/results_table.py from the run's spec table. The model, the sequencer's bench and flow and the datasheet are not built yet, so their rows are not measured.
+
+| Row | Limit | Worst | Corner | Netlist | Status | Run |
+|---|---|---|---|---|---|---|
+| Injection efficiency, 100 nA, high gain | at least 0.97  | 0.99084 | fast_hot | extracted quad, schematic column and bias | met | CI run of commit 45aef45 |
+| Detector-bias spread before trim, sigma | at most 4 mV | 1.4524 mV | tt, sigma of 30 samples | extracted quad, schematic column and bias | met | CI run of commit 45aef45 |
+| Wake-up to 1 mV of final detector bias, 100 nA | at most 3 us | 0.9628 us | fast_hot | extracted quad, schematic column and bias | met | CI run of commit 45aef45 |
+| Linear output range, both gains | at least 1.2 V | 1.2866 V | slow_cold gn=0 | extracted quad, schematic column and bias | met | CI run of commit 45aef45 |
+| INL over the linear range, both gains | at most 2.4 mV | 0.9909 mV | slow_cold gn=1 | extracted quad, schematic column and bias | met | CI run of commit 45aef45 |
+| Active quad power, detector and bench currents excluded | at most 17 uW | 13.687 uW | tt | extracted quad, schematic column and bias | met | CI run of commit 45aef45 |
+| Power-down current of quad and column | at most 20 nA | 12.452 nA | fast_hot | extracted quad, schematic column and bias | met | CI run of commit 45aef45 |
+| Integrated output, model against transistors | at most 1 % | not measured | - | none | not measured | CI run of commit 45aef45 |
+| Shared amplifier DC gain | at least 46 dB | 92.184 dB | slow_cold | extracted quad, schematic column and bias | met | CI run of commit 45aef45 |
+| Injection loop phase margin, 10 nA and 100 nA | at least 45 deg | 73.004 deg | slow_cold iph=1e-07 | extracted quad, schematic column and bias | met | CI run of commit 45aef45 |
+| Column amplifier phase margin, both gains | at least 45 deg | 59.867 deg | fast_hot gn=1 | schematic column | met | CI run of commit 45aef45 |
+| Sequenced frame, output scaled to 100 nA, high gain | at least 0.95, at most 1.05 V | 0.97872 V | tt | extracted quad, schematic column and bias | met | CI run of commit 45aef45 |
+| Sequenced frame over corners, output scaled to 100 nA | at least 0.85, at most 1.15 V | 0.88893 V | slow_cold | extracted quad, schematic column and bias | met | CI run of commit 45aef45 |
+| Self-checking sequencer bench, failed checks | at most 0  | not measured | - | none | not measured | CI run of commit 45aef45 |
+| Outputs unknown after reset in Icarus | at most 0  | not measured | - | none | not measured | CI run of commit 45aef45 |
+| Sequencer setup slack, slow corner | at least 0 ns | not measured | - | none | not measured | CI run of commit 45aef45 |
+| Sequencer hold slack, fast corner | at least 0 ns | not measured | - | none | not measured | CI run of commit 45aef45 |
+| Sequencer routing violations | at most 0  | not measured | - | none | not measured | CI run of commit 45aef45 |
+| Readout noise, estimate from .noise and kT/C | at most 300 uV | 3099.4 uV | fast_hot | extracted quad, schematic column and bias | missed (stretch) | CI run of commit 45aef45 |
+| Column settling to 1 mV, both gains | at most 125 ns | 159.31 ns | fast_hot gn=1 | schematic column | missed (stretch) | CI run of commit 45aef45 |
+| Share of pixels cut off at 10 nA, before trim | at most 0  | 0.26667 | tt, mean of 30 samples | extracted quad, schematic column and bias | missed (stretch) | CI run of commit 45aef45 |
+| Share of pixels past 1.2 V at 100 nA, before trim | at most 0  | 0.0083333 | tt, mean of 30 samples | extracted quad, schematic column and bias | missed (stretch) | CI run of commit 45aef45 |
+| VDD less the largest voltage across two terminals of any device | at least 0 mV | -45.28 mV | slow_cold | extracted quad, schematic column and bias | missed | CI run of commit 45aef45 |
+| Wake-up into 100 nA after dark frames, one pixel cut off, column half dark | at most 3 us | 0.9426 us | fast_hot | extracted quad, schematic column and bias | met | CI run of commit 45aef45 |
+| Wake-up into 100 nA after a 480 nA low-gain frame, column bright | at most 3 us | 0.9589 us | fast_hot | extracted quad, schematic column and bias | met | CI run of commit 45aef45 |
+| Wake-up after a 30 ms sleep, 100 nA, column dark | at most 3 us | 1.2607 us | slow_cold | extracted quad, schematic column and bias | met | CI run of commit 45aef45 |
+| Wake-up after the sequencer's shortest sleep of 10 us, 100 nA, column dark | at most 3 us | 2.1093 us | slow_cold | extracted quad, schematic column and bias | met | CI run of commit 45aef45 |
+
+The drawn quad alone (signoff/quad.toml) was signed off in the same run with SIGNOFF PASS: no DRC violation, LVS matched, and injection efficiency of 0.99244 to 0.99256 at tt, 0.99360 to 0.99372 at slow_cold and 0.99084 to 0.99096 at fast_hot on the extraction. The awake channel draws 90.6 uA from VDD at fast_hot in the reset state (pd bench, same run), which no row bounds.
+
+The device-stress row is missed by 33 to 45 mV. The largest voltage across a device exceeds VDD only for nanoseconds, when capacitive kicks carry the column amplifier's output past VDD at sleep entry and GN, GN_N and INT_N past the rails through the benches' 1 kOhm row drivers. The bias spread row takes pixel 1 of each sample, and over all 120 pixels of the 30 samples the spread is 1.33 mV in the same run. Before trim, 32 of those 120 pixels are cut off at 10 nA and 1 passes 1.2 V at 100 nA.
+
+The judged frame of that run at tt is below (extracted quad). It follows 104 us of sleep and a 3 us wake. The gates come out of sleep above their working level, so every detector rises a few millivolts at release and settles within about 1 us, and the four pixels (100, 90, 80 and 70 nA) read 0.979 to 0.987 V scaled to 100 nA. The first frame after power-up, printed beside it, read 0.984 to 0.991 V.
+
+![Frame at tt](doc/plots/frame_tt.png)
+
+CI (`.ci/run` on a clean clone with an empty HOME) took 742 s of wall time on 8 cores for commit 45aef45.
 
 ## 4 Quad layout
 
@@ -71,7 +111,7 @@ The amplifier fills the middle band between the two pixel bands. Its eight NMOS 
 
 ![Quad layout](doc/plots/quad_layout.png)
 
-The table gives the figures of `signoff run signoff/quad.toml` on the drawn quad. Injection efficiency is simulated on Magic's extraction, with wiring capacitance only, and each corner prints the four pixels.
+The table gives the figures of `signoff run signoff/quad.toml` on the drawn quad, in the CI run of commit 45aef45. Injection efficiency is simulated on Magic's extraction, with wiring capacitance only, and each corner prints the four pixels.
 
 | Figure | Result |
 |---|---|
@@ -79,12 +119,12 @@ The table gives the figures of `signoff run signoff/quad.toml` on the drawn quad
 | LVS, Magic and netgen | 86 devices and 22 ports match |
 | Area | 3600 um2 |
 | Wiring capacitance | 676 fF in all, of which 10.6 to 10.7 fF on each integration node, 15.1 to 15.6 fF on each gain node, 26.4, 20.4, 25.2 and 18.7 fF on gate lines 1 to 4, 12.8, 17.6, 11.6 and 16.2 fF on detector inputs 1 to 4 |
-| Injection efficiency, 100 nA, high gain | 0.99248 to 0.99256 at tt, 0.99360 to 0.99368 at slow_cold, 0.99084 to 0.99092 at fast_hot (schematic 0.99148 at fast_hot) |
+| Injection efficiency, 100 nA, high gain | 0.99244 to 0.99256 at tt, 0.99360 to 0.99372 at slow_cold, 0.99084 to 0.99096 at fast_hot |
 | Planted fault, the Via2 of the detector risers left out | caught by LVS |
 
-The wiring on the integration node is 4.3 % of the 0.25 pF integration unit, so the extracted quad's high-gain output will be about 4 % lower than the schematic's. The gate lines of the left pixels cross the quad on Metal4 to their slices and carry about 6 fF more than the right ones, against 0.2 pF of gate compensation. The integration nodes of neighbouring pixels couple by 0.6 fF where their top plates drop side by side, and neighbouring gate lines by 0.5 fF.
+The wiring on the integration node is 4.3 % of the 0.25 pF integration unit. It lowers the pixel's swing by as much, but the column amplifier reads the node's charge, so the frame output does not follow it. The gate lines of the left pixels cross the quad on Metal4 to their slices and carry about 6 fF more than the right ones, against 0.2 pF of gate compensation. The integration nodes of neighbouring pixels couple by 0.6 fF where their top plates drop side by side, and neighbouring gate lines by 0.5 fF.
 
-The steps take the wall-clock times below on the 8-core build host.
+The steps took the wall-clock times below on the 8-core build host, in the runs of the layout's commit 6427388.
 
 | Step | Time |
 |---|---|
