@@ -252,6 +252,39 @@ switches' gate capacitance pulls RST_N 8 to 14 mV below VSS for a few
 nanoseconds through the 1 kOhm driver. GN rises 5 mV above VDD in the same
 way during the column reads. The row is open.
 
+1.24 Park level after a short sleep
+-----------------------------------
+
+With a 2 us sleep at fast_hot VPARK still stood at 1.32 V at release and
+wake-up took 3.70 us, since the park switches lift the column's dark gates
+only as fast as they conduct near 1.3 V. The sequencer now takes a start
+only after 10 us of sleep, and the wake-up after that shortest sleep is 0.88
+to 2.11 us over the corners.
+
+1.25 Pass gate never set before the first sleep
+-----------------------------------------------
+
+The sequencer left reset in sleep, so the park level's pass gate held what
+the supply ramp left and VPARK settled at 3.47 V at fast_hot, with 217 nA
+through the replica. The sequencer now wakes the channel for 10 us after
+reset, which ties the pass gate to its copy before the first sleep.
+
+1.26 Edge order at sleep entry
+------------------------------
+
+With PD_N falling 150 ns before PD rose, the park switches closed while the
+pass gate was still tied to its copy, the copy bled away the kick, and
+wake-up took 3.09 us at slow_cold. The sequencer now raises PD one clock
+before PD_N falls.
+
+1.27 Spread of the park level
+-----------------------------
+
+The pass device of W/L 2/0.6 against its copy put VPARK a few millivolts
+under a 480 nA low-gain gate in 2 of 40 mismatch samples. Both devices are
+now four times the area at L = 1.2 um, with 0.5 pF of coupling. The park
+level was not rerun under mismatch.
+
 2 Benches
 =========
 
