@@ -3,8 +3,8 @@ PIAQ design failures
 =====================
 
 Each entry records a failure met while the channel was designed, with its
-cause and the fix. Figures name the bench and corner that showed them, all
-on the schematic.
+cause and the fix. Figures name the bench and corner that showed them. They
+are from the schematic unless the entry names the drawn quad's extraction.
 
 1 Blocks
 ========
@@ -244,9 +244,12 @@ control-line figure of section 1.23.
 1.23 Control lines driven past the rails
 ----------------------------------------
 
-The frame bench finds up to 13.9 mV more than VDD across a device at
-fast_hot and 12.7 mV at tt, in the first frame, and 7.6 mV at tt in the
-judged frame. At the start of reset the integration node, read at VCM, is
+On the schematic quad the frame bench found up to 13.9 mV more than VDD
+across a device at fast_hot and 12.7 mV at tt, in the first frame, and
+7.6 mV at tt in the judged frame. On the extracted quad, whose wiring couples
+the control lines to the pixel nodes, it finds 32.6 mV at tt, 35.6 mV at
+fast_hot and 45.3 mV at slow_cold, where the column amplifier's output rises
+45 mV above VDD as the channel enters sleep. At the start of reset the integration node, read at VCM, is
 joined to the injection drain, which falls by about 1 V, and the reset
 switches' gate capacitance pulls RST_N 8 to 14 mV below VSS for a few
 nanoseconds through the 1 kOhm driver. GN rises 5 mV above VDD in the same
@@ -457,3 +460,36 @@ With the drawn quad, the operating point of one photocurrent point at
 slow_cold in high gain failed, and the transient fallback stopped with a
 timestep too small at VREF. Gmin stepping from the start (noopiter), as in
 the quad benches, converges at every point.
+
+2.20 Frame plot stopped by an open row
+--------------------------------------
+
+`make frame-plot` ran the frame bench through signoff sim, which exits 1
+when a row of the bench is missed, and the open device-stress row stopped
+make before the plot was drawn. The recipe now draws the plot whatever the
+rows say, after removing the old waveform, so a run that writes nothing
+still fails.
+
+2.21 Inner net names of the drawn quad
+--------------------------------------
+
+Once the drawn quad replaced the schematic in the channel, the frame post
+step asked for v(xdut.xquad.xpix1.x) and failed at every corner, since the
+flat extraction names that net xpix1_x. The benches, post steps and plot
+use the extracted names.
+
+2.22 Clock paused inside the shortest sleep
+-------------------------------------------
+
+With the 10 us minimum sleep, the frame bench's clock pause began 3 us
+after the first frame ended, so the sleep counter stopped short and the
+second start at 141 us was ignored. The post step caught it (two reads a
+pixel, four expected). The pause now begins after the minimum sleep.
+
+2.23 Fault patch against a moved neighbour
+------------------------------------------
+
+The patch of the park-level fault carried the coupling capacitor's line as
+context, and doubling that capacitor made the patch fail to apply, which
+the fault check reports as an error. The patch was regenerated against the
+final netlist.

@@ -87,9 +87,8 @@ def main(argv=None):
     print("* gates moved behind the probes: "
           + ", ".join(f"{gate} {count}" for gate, count in moved.items()))
 
-    parameters = [f".param {key[len('SIGNOFF_'):].lower()}={value}"
-                  for key, value in sorted(os.environ.items())
-                  if key.startswith("SIGNOFF_") and key[len("SIGNOFF_"):].lower() in ("iph",)]
+    # the row's photocurrent arrives as SIGNOFF_IPH, as a deck would get it
+    parameters = [f".param iph={os.environ['SIGNOFF_IPH']}"] if "SIGNOFF_IPH" in os.environ else []
     body = deck.read_text().split("\n", 1)[1].replace("$ROOT", str(ROOT))
     run = folder / "loop_run.sp"
     run.write_text("\n".join([deck.read_text().split("\n", 1)[0],
