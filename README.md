@@ -65,33 +65,33 @@ The table gives every row of the specification and every project row with its li
 
 | Row | Limit | Worst | Corner | Netlist | Status | Run |
 |---|---|---|---|---|---|---|
-| Injection efficiency, 100 nA, high gain | at least 0.97  | 0.99084 | fast_hot | extracted quad, schematic column and bias | met | CI run of commit 45aef45 |
-| Detector-bias spread before trim, sigma | at most 4 mV | 1.4524 mV | tt, sigma of 30 samples | extracted quad, schematic column and bias | met | CI run of commit 45aef45 |
-| Wake-up to 1 mV of final detector bias, 100 nA | at most 3 us | 0.9628 us | fast_hot | extracted quad, schematic column and bias | met | CI run of commit 45aef45 |
-| Linear output range, both gains | at least 1.2 V | 1.2866 V | slow_cold gn=0 | extracted quad, schematic column and bias | met | CI run of commit 45aef45 |
-| INL over the linear range, both gains | at most 2.4 mV | 0.9909 mV | slow_cold gn=1 | extracted quad, schematic column and bias | met | CI run of commit 45aef45 |
-| Active quad power, detector and bench currents excluded | at most 17 uW | 13.687 uW | tt | extracted quad, schematic column and bias | met | CI run of commit 45aef45 |
-| Power-down current of quad and column | at most 20 nA | 12.452 nA | fast_hot | extracted quad, schematic column and bias | met | CI run of commit 45aef45 |
-| Integrated output, model against transistors | at most 1 % | not measured | - | none | not measured | CI run of commit 45aef45 |
-| Shared amplifier DC gain | at least 46 dB | 92.184 dB | slow_cold | extracted quad, schematic column and bias | met | CI run of commit 45aef45 |
-| Injection loop phase margin, 10 nA and 100 nA | at least 45 deg | 73.004 deg | slow_cold iph=1e-07 | extracted quad, schematic column and bias | met | CI run of commit 45aef45 |
-| Column amplifier phase margin, both gains | at least 45 deg | 59.867 deg | fast_hot gn=1 | schematic column | met | CI run of commit 45aef45 |
-| Sequenced frame, output scaled to 100 nA, high gain | at least 0.95, at most 1.05 V | 0.97872 V | tt | extracted quad, schematic column and bias | met | CI run of commit 45aef45 |
-| Sequenced frame over corners, output scaled to 100 nA | at least 0.85, at most 1.15 V | 0.88893 V | slow_cold | extracted quad, schematic column and bias | met | CI run of commit 45aef45 |
-| Self-checking sequencer bench, failed checks | at most 0  | not measured | - | none | not measured | CI run of commit 45aef45 |
-| Outputs unknown after reset in Icarus | at most 0  | not measured | - | none | not measured | CI run of commit 45aef45 |
-| Sequencer setup slack, slow corner | at least 0 ns | not measured | - | none | not measured | CI run of commit 45aef45 |
-| Sequencer hold slack, fast corner | at least 0 ns | not measured | - | none | not measured | CI run of commit 45aef45 |
-| Sequencer routing violations | at most 0  | not measured | - | none | not measured | CI run of commit 45aef45 |
-| Readout noise, estimate from .noise and kT/C | at most 300 uV | 3099.4 uV | fast_hot | extracted quad, schematic column and bias | missed (stretch) | CI run of commit 45aef45 |
-| Column settling to 1 mV, both gains | at most 125 ns | 159.31 ns | fast_hot gn=1 | schematic column | missed (stretch) | CI run of commit 45aef45 |
-| Share of pixels cut off at 10 nA, before trim | at most 0  | 0.26667 | tt, mean of 30 samples | extracted quad, schematic column and bias | missed (stretch) | CI run of commit 45aef45 |
-| Share of pixels past 1.2 V at 100 nA, before trim | at most 0  | 0.0083333 | tt, mean of 30 samples | extracted quad, schematic column and bias | missed (stretch) | CI run of commit 45aef45 |
-| VDD less the largest voltage across two terminals of any device | at least 0 mV | -45.28 mV | slow_cold | extracted quad, schematic column and bias | missed | CI run of commit 45aef45 |
-| Wake-up into 100 nA after dark frames, one pixel cut off, column half dark | at most 3 us | 0.9426 us | fast_hot | extracted quad, schematic column and bias | met | CI run of commit 45aef45 |
-| Wake-up into 100 nA after a 480 nA low-gain frame, column bright | at most 3 us | 0.9589 us | fast_hot | extracted quad, schematic column and bias | met | CI run of commit 45aef45 |
-| Wake-up after a 30 ms sleep, 100 nA, column dark | at most 3 us | 1.2607 us | slow_cold | extracted quad, schematic column and bias | met | CI run of commit 45aef45 |
-| Wake-up after the sequencer's shortest sleep of 10 us, 100 nA, column dark | at most 3 us | 2.1093 us | slow_cold | extracted quad, schematic column and bias | met | CI run of commit 45aef45 |
+| Injection efficiency, 100 nA, high gain | at least 0.97  | 0.99084 | fast_hot | extracted quad, schematic column and bias | met | CI run of commit 8a6e3f3 |
+| Detector-bias spread before trim, sigma | at most 4 mV | 1.4524 mV | tt, sigma of 30 samples | extracted quad, schematic column and bias | met | CI run of commit 8a6e3f3 |
+| Wake-up to 1 mV of final detector bias, 100 nA | at most 3 us | 0.9628 us | fast_hot | extracted quad, schematic column and bias | met | CI run of commit 8a6e3f3 |
+| Linear output range, both gains | at least 1.2 V | 1.2866 V | slow_cold gn=0 | extracted quad, schematic column and bias | met | CI run of commit 8a6e3f3 |
+| INL over the linear range, both gains | at most 2.4 mV | 0.9909 mV | slow_cold gn=1 | extracted quad, schematic column and bias | met | CI run of commit 8a6e3f3 |
+| Active quad power, detector and bench currents excluded | at most 17 uW | 13.687 uW | tt | extracted quad, schematic column and bias | met | CI run of commit 8a6e3f3 |
+| Power-down current of quad and column | at most 20 nA | 12.452 nA | fast_hot | extracted quad, schematic column and bias | met | CI run of commit 8a6e3f3 |
+| Integrated output, model against transistors | at most 1 % | not measured | - | none | not measured | CI run of commit 8a6e3f3 |
+| Shared amplifier DC gain | at least 46 dB | 92.184 dB | slow_cold | extracted quad, schematic column and bias | met | CI run of commit 8a6e3f3 |
+| Injection loop phase margin, 10 nA and 100 nA | at least 45 deg | 73.004 deg | slow_cold iph=1e-07 | extracted quad, schematic column and bias | met | CI run of commit 8a6e3f3 |
+| Column amplifier phase margin, both gains | at least 45 deg | 59.867 deg | fast_hot gn=1 | schematic column | met | CI run of commit 8a6e3f3 |
+| Sequenced frame, output scaled to 100 nA, high gain | at least 0.95, at most 1.05 V | 0.97872 V | tt | extracted quad, schematic column and bias | met | CI run of commit 8a6e3f3 |
+| Sequenced frame over corners, output scaled to 100 nA | at least 0.85, at most 1.15 V | 0.88893 V | slow_cold | extracted quad, schematic column and bias | met | CI run of commit 8a6e3f3 |
+| Self-checking sequencer bench, failed checks | at most 0  | not measured | - | none | not measured | CI run of commit 8a6e3f3 |
+| Outputs unknown after reset in Icarus | at most 0  | not measured | - | none | not measured | CI run of commit 8a6e3f3 |
+| Sequencer setup slack, slow corner | at least 0 ns | not measured | - | none | not measured | CI run of commit 8a6e3f3 |
+| Sequencer hold slack, fast corner | at least 0 ns | not measured | - | none | not measured | CI run of commit 8a6e3f3 |
+| Sequencer routing violations | at most 0  | not measured | - | none | not measured | CI run of commit 8a6e3f3 |
+| Readout noise, estimate from .noise and kT/C | at most 300 uV | 3099.4 uV | fast_hot | extracted quad, schematic column and bias | missed (stretch) | CI run of commit 8a6e3f3 |
+| Column settling to 1 mV, both gains | at most 125 ns | 159.31 ns | fast_hot gn=1 | schematic column | missed (stretch) | CI run of commit 8a6e3f3 |
+| Share of pixels cut off at 10 nA, before trim | at most 0  | 0.26667 | tt, mean of 30 samples | extracted quad, schematic column and bias | missed (stretch) | CI run of commit 8a6e3f3 |
+| Share of pixels past 1.2 V at 100 nA, before trim | at most 0  | 0.0083333 | tt, mean of 30 samples | extracted quad, schematic column and bias | missed (stretch) | CI run of commit 8a6e3f3 |
+| VDD less the largest voltage across two terminals of any device | at least 0 mV | -45.28 mV | slow_cold | extracted quad, schematic column and bias | missed | CI run of commit 8a6e3f3 |
+| Wake-up into 100 nA after dark frames, one pixel cut off, column half dark | at most 3 us | 0.9426 us | fast_hot | extracted quad, schematic column and bias | met | CI run of commit 8a6e3f3 |
+| Wake-up into 100 nA after a 480 nA low-gain frame, column bright | at most 3 us | 0.9589 us | fast_hot | extracted quad, schematic column and bias | met | CI run of commit 8a6e3f3 |
+| Wake-up after a 30 ms sleep, 100 nA, column dark | at most 3 us | 1.2607 us | slow_cold | extracted quad, schematic column and bias | met | CI run of commit 8a6e3f3 |
+| Wake-up after the sequencer's shortest sleep of 10 us, 100 nA, column dark | at most 3 us | 2.1093 us | slow_cold | extracted quad, schematic column and bias | met | CI run of commit 8a6e3f3 |
 
 The drawn quad alone (signoff/quad.toml) was signed off in the same run with SIGNOFF PASS: no DRC violation, LVS matched, and injection efficiency of 0.99244 to 0.99256 at tt, 0.99360 to 0.99372 at slow_cold and 0.99084 to 0.99096 at fast_hot on the extraction. The awake channel draws 90.6 uA from VDD at fast_hot in the reset state (pd bench, same run), which no row bounds.
 
@@ -101,7 +101,7 @@ The judged frame of that run at tt is below (extracted quad). It follows 104 us 
 
 ![Frame at tt](doc/plots/frame_tt.png)
 
-CI (`.ci/run` on a clean clone with an empty HOME) took 742 s of wall time on 8 cores for commit 45aef45.
+CI (`.ci/run` on a clean clone with an empty HOME) took 800 s of wall time on 8 cores for commit 8a6e3f3.
 
 ## 4 Quad layout
 
@@ -111,7 +111,7 @@ The amplifier fills the middle band between the two pixel bands. Its eight NMOS 
 
 ![Quad layout](doc/plots/quad_layout.png)
 
-The table gives the figures of `signoff run signoff/quad.toml` on the drawn quad, in the CI run of commit 45aef45. Injection efficiency is simulated on Magic's extraction, with wiring capacitance only, and each corner prints the four pixels.
+The table gives the figures of `signoff run signoff/quad.toml` on the drawn quad, in the CI run of commit 8a6e3f3. Injection efficiency is simulated on Magic's extraction, with wiring capacitance only, and each corner prints the four pixels.
 
 | Figure | Result |
 |---|---|
