@@ -12,7 +12,7 @@ QUAD_GDS := build/layout/piaq_quad.gds
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv tables sizes cosim layout bench frame-plot crossings test signoff check clean
+.PHONY: all venv tables sizes cosim layout bench frame-plot crossings seq flow test signoff check clean
 
 all: venv tables cosim $(QUAD_GDS)
 
@@ -69,6 +69,14 @@ frame-plot: all
 	rm -f build/signoff/piaq.sim.frame/spec/frame/tt/frame.txt
 	$(SIGNOFF) sim signoff/piaq.toml frame --corner tt || echo "frame-plot: signoff sim reported a missed row or a failed run"
 	$(PYTHON) doc/plot_frame.py build/signoff/piaq.sim.frame/spec/frame/tt/frame.txt doc/plots/frame_tt.png
+
+# The sequencer's testbench and its run through the kit's OpenROAD flow, by
+# hand. Sign-off runs the same commands as the benches seq and flow.
+seq: venv
+	$(PYTHON) -m piaq.seq_bench --dir build/seq
+
+flow: venv
+	$(PYTHON) -m piaq.flow_bench --dir build/flow
 
 # Each block's shortest bench at the crossings of the specification's ranges,
 # once, outside CI. The figures go into the crossings record by hand.
