@@ -44,6 +44,7 @@ Xd2   det2 detcom piaq_detector iph=90n
 Xd3   det3 detcom piaq_detector iph=80n
 Xd4   det4 detcom piaq_detector iph=70n
 Xarr  vdd 0 col out vbn vpark pd pd_n vref piaq_array
+Xctl  vdd 0 vrst rst_n int int_n gn gn_n piaq_array_controls
 
 .control
 set num_threads=1

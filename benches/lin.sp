@@ -98,6 +98,7 @@ Xd2   det2 detcom piaq_detector iph={iph}
 Xd3   det3 detcom piaq_detector iph={iph}
 Xd4   det4 detcom piaq_detector iph={iph}
 Xarr  vdd 0 col out vbn vpark pd pd_n vref piaq_array
+Xctl  vdd 0 vrst rst_n int int_n gn gn_n piaq_array_controls
 
 * Plain Newton from the initial guess failed at one photocurrent point of
 * the extracted quad at slow_cold, and the fallback transient op stopped on

@@ -76,6 +76,7 @@ Xbuf    vdd 0 csaout out vbp pd pd_n piaq_colbuf
 Cpixel  col 0 {cint}
 Rdc     col csaout 1e12 noisy=0
 Xarr    vdd 0 col out vbn vpark pd pd_n vref piaq_array
+Xctl    vdd 0 vrst rst_n int int_n gn gn_n piaq_array_controls
 
 * temperature for kT/C
 Btemp   kelvin 0 V = temper + 273.15

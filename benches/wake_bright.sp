@@ -77,6 +77,7 @@ Xd2   det2 detcom piaq_detector_step iph_before=480n iph_after=100n tstep={twake
 Xd3   det3 detcom piaq_detector_step iph_before=480n iph_after=100n tstep={twake}
 Xd4   det4 detcom piaq_detector_step iph_before=480n iph_after=100n tstep={twake}
 Xarr  vdd 0 col out vbn vpark pd pd_n vref piaq_array share=0 ibright=480n
+Xctl  vdd 0 vrst rst_n int int_n gn gn_n piaq_array_controls
 
 .control
 set num_threads=1

@@ -92,6 +92,7 @@ Xd2   det2 detcom  piaq_detector_step iph_before=0 iph_after=100n tstep={twake2}
 Xd3   det3 detcom  piaq_detector_step iph_before=0 iph_after=100n tstep={twake2}
 Xd4   det4 detcom  piaq_detector_step iph_before=0 iph_after=100n tstep={twake2}
 Xarr  vdd 0 col out vbn vpark pd pd_n vref piaq_array share=0.5
+Xctl  vdd 0 vrst rst_n int int_n gn gn_n piaq_array_controls
 
 .control
 set num_threads=1

@@ -79,3 +79,37 @@ XMSNB    drive_b       PD_N          gate_b    VSS     sg13_hv_nmos w=20u l=0.6u
 XMSPB    drive_b       PD            gate_b    supply  sg13_hv_pmos w=20u l=0.6u ng=1 ad=6.8p as=6.8p pd=40.7u ps=40.7u
 
 .ends piaq_array
+
+* ----------------------------------------------------------------------------
+* Switches of the other quads on the pixel control lines
+* ----------------------------------------------------------------------------
+* Each lumped device is the column's 284 other pixel switches of one kind,
+* between lumped integration and gain nodes that carry 284 times the pixel's
+* 0.25 pF and 0.75 pF. Each control line adds 4.3 mm of wire.
+.subckt piaq_array_controls VDD VSS VRST RST_N INT INT_N GN GN_N
+
+Esupply  supply  VSS  VDD  VSS  1
+
+XMRST  drain     RST_N  VRST      supply  sg13_hv_pmos w=284u l=0.6u ng=1 ad=96.6p as=96.6p pd=569u ps=569u $ reset switches of 1u
+XMIN   drain     INT    storage   VSS     sg13_hv_nmos w=170u l=0.6u ng=1 ad=57.9p as=57.9p pd=341u ps=341u $ integrate switches of 0.6u
+XMIP   drain     INT_N  storage   supply  sg13_hv_pmos w=170u l=0.6u ng=1 ad=57.9p as=57.9p pd=341u ps=341u
+XMGN   storage   GN_N   gain      VSS     sg13_hv_nmos w=170u l=0.6u ng=1 ad=57.9p as=57.9p pd=341u ps=341u $ gain switches of 0.6u
+XMGP   storage   GN     gain      supply  sg13_hv_pmos w=170u l=0.6u ng=1 ad=57.9p as=57.9p pd=341u ps=341u
+XMGR   gain      GN_N   VRST      supply  sg13_hv_pmos w=170u l=0.6u ng=1 ad=57.9p as=57.9p pd=341u ps=341u $ gain-capacitor holds
+Cstore  storage  VSS  71p
+Cgain   gain     VSS  213p
+
+* Dark pixels end every frame on VRST. The stand-in starts their nodes there,
+* since the bench's operating point leaves them where the transient start
+* does, and holds them through sleep.
+Ehold   level    VSS      VRST  VSS  1
+Rstore  level    storage  10k
+Rgain   level    gain     10k
+
+Crst_n  RST_N  VSS  0.86p
+Cint    INT    VSS  0.86p
+Cint_n  INT_N  VSS  0.86p
+Cgn     GN     VSS  0.86p
+Cgn_n   GN_N   VSS  0.86p
+
+.ends piaq_array_controls
