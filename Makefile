@@ -12,7 +12,8 @@ QUAD_GDS := build/layout/piaq_quad.gds
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv tables sizes cosim layout bench frame-plot crossings test signoff check clean
+.PHONY: all venv tables sizes cosim layout bench frame-plot plots plot-lin plot-wake plot-loop \
+        crossings test signoff check clean
 
 all: venv tables cosim $(QUAD_GDS)
 
@@ -69,6 +70,49 @@ frame-plot: all
 	rm -f build/signoff/piaq.sim.frame/spec/frame/tt/frame.txt
 	$(SIGNOFF) sim signoff/piaq.toml frame --corner tt || echo "frame-plot: signoff sim reported a missed row or a failed run"
 	$(PYTHON) doc/plot_frame.py build/signoff/piaq.sim.frame/spec/frame/tt/frame.txt doc/plots/frame_tt.png
+
+# ----------------------------------------------------------------------------
+# Datasheet plots
+# ----------------------------------------------------------------------------
+# Every plot re-runs its bench into its own folder under build/plots, one
+# corner at a time. signoff sim exits 1 when any row at that corner is missed,
+# so its status does not stop the plot. The plot scripts fail by themselves
+# when a data file is missing or garbled.
+PLOT_RUNS    := build/plots
+WAKE_CORNERS := tt slow_cold fast_hot
+LIN_RUN      := $(PLOT_RUNS)/lin/spec/lin
+LOOP_RUN     := $(PLOT_RUNS)/loop/spec/loop
+PLOTS        := doc/plots/transfer.png doc/plots/inl.png doc/plots/wake.png doc/plots/loop.png
+
+plots: $(PLOTS)
+
+plot-lin: all
+	rm -rf $(PLOT_RUNS)/lin
+	$(SIGNOFF) sim signoff/piaq.toml lin --corner slow_cold -j 2 --out $(PLOT_RUNS)/lin \
+	    || echo "plots: signoff sim lin reported a missed row or a failed run"
+
+plot-wake: all
+	@for corner in $(WAKE_CORNERS); do \
+	    rm -rf $(PLOT_RUNS)/wake_$$corner; \
+	    echo "$(SIGNOFF) sim signoff/piaq.toml wake --corner $$corner -j 2 --out $(PLOT_RUNS)/wake_$$corner"; \
+	    $(SIGNOFF) sim signoff/piaq.toml wake --corner $$corner -j 2 --out $(PLOT_RUNS)/wake_$$corner \
+	        || echo "plots: signoff sim wake at $$corner reported a missed row or a failed run"; \
+	done
+
+plot-loop: all
+	rm -rf $(PLOT_RUNS)/loop
+	$(SIGNOFF) sim signoff/piaq.toml loop --corner slow_cold -j 2 --out $(PLOT_RUNS)/loop \
+	    || echo "plots: signoff sim loop reported a missed row or a failed run"
+
+doc/plots/transfer.png doc/plots/inl.png &: doc/plot_transfer.py piaq/curves.py plot-lin
+	$(PYTHON) doc/plot_transfer.py doc/plots/transfer.png doc/plots/inl.png \
+	    $(LIN_RUN)/slow_cold_gn_0 $(LIN_RUN)/slow_cold_gn_1
+
+doc/plots/wake.png: doc/plot_wake.py piaq/curves.py plot-wake
+	$(PYTHON) doc/plot_wake.py $@ $(foreach corner,$(WAKE_CORNERS),$(PLOT_RUNS)/wake_$(corner)/spec/wake/$(corner)/wake.txt)
+
+doc/plots/loop.png: doc/plot_loop.py piaq/curves.py plot-loop
+	$(PYTHON) doc/plot_loop.py $@ $(LOOP_RUN)/slow_cold_iph_1e-08/loop.txt $(LOOP_RUN)/slow_cold_iph_1e-07/loop.txt
 
 # Each block's shortest bench at the crossings of the specification's ranges,
 # once, outside CI. The figures go into the crossings record by hand.

@@ -136,6 +136,9 @@ if $det_error < 5e-3
   echo "pm_single_deg = $&pm_single"
   echo "pm_common_deg = $&pm_common"
   echo "pm_deg = $&pm"
+  set wr_singlescale
+  set wr_vecnames
+  wrdata loop.txt single_db single_phase common_db common_phase
 else
   echo "loop: the loop does not hold DET1 at the operating point, no figure"
 end
