@@ -85,7 +85,7 @@ XMSPB    drive_b       PD            gate_b    supply  sg13_hv_pmos w=20u l=0.6u
 * ----------------------------------------------------------------------------
 * Each lumped device is the column's 284 other pixel switches of one kind,
 * between lumped integration and gain nodes that carry 284 times the pixel's
-* 0.25 pF and 0.75 pF. Each control line adds 4.3 mm of wire.
+* 0.25 pF and 0.75 pF. VRST and each control line add 4.3 mm of wire.
 .subckt piaq_array_controls VDD VSS VRST RST_N INT INT_N GN GN_N
 
 Esupply  supply  VSS  VDD  VSS  1
@@ -106,6 +106,7 @@ Ehold   level    VSS      VRST  VSS  1
 Rstore  level    storage  10k
 Rgain   level    gain     10k
 
+Cvrst   VRST   VSS  0.86p
 Crst_n  RST_N  VSS  0.86p
 Cint    INT    VSS  0.86p
 Cint_n  INT_N  VSS  0.86p
