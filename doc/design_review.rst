@@ -43,7 +43,8 @@ signoff/pending until it exists.
      - RST_N is held low whenever INT is low (sleep, wake, hold, read), except
        one clock at the integrate-to-hold change.
      - wake row, driven at the sequencer's levels; frame and frame_typical
-       rows at every corner; sequencer bench assertion (pending).
+       rows at every corner; sequencer_bench row, whose testbench checks that
+       RST_N and INT are never both inactive while awake except in the gap.
    * - DR2
      - Sampling the reset level after CRST makes the output VCM minus the
        integration node, about -0.1 V at 100 nA instead of 1.0 V. The 1.1 V
@@ -141,7 +142,8 @@ signoff/pending until it exists.
        integration node, 0.4 to 0.8 mV at high gain.
      - low
      - One clock with both switches off at the integrate-to-hold change.
-     - inl row with the sequencer's edges; sequencer bench (pending).
+     - inl row with the sequencer's edges; sequencer_bench row, which checks
+       the one-clock gap.
    * - DR13
      - Modelling the other 71 quads' select switches as 284 PSP devices makes
        every bench with the bus load about six times slower.

@@ -288,6 +288,67 @@ under a 480 nA low-gain gate in 2 of 40 mismatch samples. Both devices are
 now four times the area at L = 1.2 um, with 0.5 pF of coupling. The park
 level was not rerun under mismatch.
 
+1.28 Readout noise out of reach
+-------------------------------
+
+The noise bench estimates 2.8 mV at tt against the stretch row's 300 uV,
+almost all of it from the amplifier's noise across the 100 kOhm detector.
+kT/C of the integration and feedback capacitors alone is 261 uV, which
+leaves about 150 uV for everything else. Three changes were tried on the
+schematic quad at tt, with the noise and power benches, and none was kept:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Pixel term
+     - Total
+     - Quad power
+   * - none (schematic quad)
+     - 2819 uV
+     - 2832 uV
+     - 13.7 uW
+   * - tail current doubled (XMT and XMTS 20 um)
+     - 2434 uV
+     - 2449 uV
+     - 26.6 uW
+   * - tail current four times (40 um)
+     - 2295 uV
+     - 2310 uV
+     - 51.2 uW
+   * - input and mirror units four times the area (20/10 and 8/10 um)
+     - 2571 uV
+     - 2585 uV
+     - 13.7 uW
+
+Four times the current removes only 19 % of the pixel term, and four times
+the area 9 %, while the quad power row allows 17 uW and the quad is drawn at
+its 60 um pitch. The row stays open with its best figure in signoff/pending.
+
+1.29 Row drivers kicked past the rails
+--------------------------------------
+
+The benches drove RST_N, INT, INT_N, GN and GN_N through 1 kOhm with only the
+quad's own switch gates on them. With the column's other 284 pixel switches
+of each kind and the lines' 4.3 mm of wire added as lumped kit devices
+(array include), the kicks of the column amplifier's gain switches on GN and
+GN_N fell from 30 to 19 mV at slow_cold in the frame bench, but the channel
+charge of the column's 284 reset switches now kicks VRST and every
+isolated integration drain by up to 100 mV past VDD at sleep entry. The
+lumped integration and gain nodes first started where the bench's transient
+operating point left them, near 0 V, and the first reset then pulled RST_N
+265 mV below VSS. They are now held at VRST through 10 kOhm, as the dark
+pixels of a running array are. VRST also got its 0.86 pF of wire.
+
+1.30 Column buffer drain below VSS in sleep
+-------------------------------------------
+
+The channel charge of the buffer's power-down switch left the follower's
+drain 42 to 46 mV below VSS for the whole sleep at slow_cold, while its gate
+sat at VDD, 45 mV more than VDD across the device. A keeper of 0.6/0.6 um
+now holds the drain on VSS in sleep. With it and the control-line loads of
+1.29, the pd bench gives 14.0 nA at fast_hot, against 12.5 nA before.
+
 2 Benches
 =========
 

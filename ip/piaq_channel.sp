@@ -11,5 +11,6 @@ Xquad  VDD VSS VREF VRST DET1 DET2 DET3 DET4 COL RST_N INT INT_N SEL1 SEL2 SEL3 
 Xcsa   VDD VSS COL CSAOUT VCM CRST GN GN_N VBN VBP PD PD_N piaq_csa
 Xbuf   VDD VSS CSAOUT OUT VBP PD PD_N piaq_colbuf
 Xbias  VDD VSS IBIAS VREF PD PD_N VBN VBP VPARK piaq_bias
+Xdec   VRST VSS piaq_refcap
 
 .ends piaq_channel

@@ -1,0 +1,471 @@
+================
+PIAQ datasheet
+================
+
+Quad-share buffered direct injection pixel cell and column channel, IHP
+SG13G2, sg13_hv devices, 3.0 to 3.6 V, -40 to 85 C.
+
+1 Description
+=============
+
+PIAQ is the pixel cell and column channel of a duty-cycled snapshot infrared
+readout. Four neighbouring pixels share one five-branch feedback amplifier.
+Its common branch sits on VREF, and each of its four pixel branches holds
+that pixel's detector at VREF through the pixel's injection transistor, so
+a 100 kOhm detector delivers its photocurrent with an injection efficiency
+above 0.99. The photocurrent integrates for 2.5 us on a 0.25 pF cap_cmim
+capacitor in high gain, or on 1.0 pF in low gain. A charge-sensitive column
+amplifier reads the four pixels in turn through a 72-quad column bus, and a
+PMOS source follower drives the 2 pF output bus. Between frames a switched
+mirror bias tree powers the quad and the column down, and the injection
+gates are parked on a held level so that the channel wakes within about
+1 us. A SystemVerilog sequencer running from a 40 MHz clock drives the
+frame.
+
+Every block is a hand-written ngspice subcircuit on the kit's devices. The
+quad is drawn and extracted, and every channel bench that holds it
+simulates its extraction. The column amplifier, the buffer and the bias
+tree are simulated on the schematic.
+
+1.1 Block diagram
+-----------------
+
+::
+
+                 VREF   VRST          PD/PD_N RST_N INT/INT_N GN/GN_N SEL1..4 CRST
+                   |      |                 from the sequencer, 0 to VDD
+  DET1..4 ---+-----|------|----------------------------------------------+
+             |  +--v------v-------------------------------------------+  |
+             |  | piaq_quad                                           |  |
+             +--> piaq_amp5: common branch on VREF, four pixel        |  |
+                |  branches, cascoded loads, park switches to VPARK   |  |
+                |      | GATE1..4                                     |  |
+                |  4 x piaq_pixel: injection NMOS, 0.25 pF + 0.75 pF  |  |
+                |  cap_cmim, reset, integrate, gain and select        |  |
+                +-----------------------------+-----------------------+  |
+                                              | COL (bus of 72 quads)    |
+  VCM ---------------------------> piaq_csa: two-stage Miller OTA,       |
+                                   0.246 pF / 0.984 pF feedback by GN    |
+                                              | CSAOUT                   |
+                                   piaq_colbuf: PMOS follower, 35 uA --> OUT (2 pF bus)
+  IBIAS (1 uA) --> piaq_bias: VBN, VBP held in power-down, VPARK pull-up
+
+The blocks are listed below with the file that holds each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - File
+     - Contents
+   * - Shared amplifier
+     - ip/piaq_amp5.sp
+     - five-branch differential amplifier, NMOS inputs with cascodes,
+       cascoded PMOS loads, 4.0 uA tail, park switches to VPARK
+   * - Injection path
+     - ip/piaq_pixel.sp
+     - injection NMOS 2/10 um, 0.2 pF gate compensation, reset, integrate,
+       gain-select and select switches, 0.25 pF and 0.75 pF cap_cmim
+   * - Quad
+     - ip/piaq_quad.sp
+     - the amplifier and four injection paths
+   * - Column amplifier
+     - ip/piaq_csa.sp
+     - two-stage Miller OTA with reset, feedback of 0.246 pF (high gain)
+       or 0.984 pF (low gain)
+   * - Column buffer
+     - ip/piaq_colbuf.sp
+     - PMOS source follower, 35 uA
+   * - Bias tree
+     - ip/piaq_bias.sp
+     - switched mirrors for VBN and VBP, park level VPARK
+   * - Channel
+     - ip/piaq_channel.sp
+     - quad, column amplifier, buffer and bias tree
+   * - Sequencer
+     - rtl/piaq_sequencer.sv
+     - frame sequencer, 40 MHz
+
+2 Ports and operating conditions
+================================
+
+The channel (ip/piaq_channel.sp) has the ports below. Controls swing from 0
+to VDD, since the array's row drivers run from VDD, and GN high selects high
+gain in both the pixel and the column amplifier.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Level
+     - Function
+   * - VDD, VSS
+     - 3.0 to 3.6 V
+     - supply
+   * - IBIAS
+     - 1 uA into the pin
+     - reference current, kept flowing in power-down
+   * - VREF
+     - 1.2 V
+     - detector bias
+   * - VRST
+     - 2.7 V
+     - pixel reset level
+   * - VCM
+     - 1.6 V
+     - column amplifier reference
+   * - DET1 to DET4
+     - VREF
+     - detector inputs
+   * - PD, PD_N, RST_N, INT, INT_N, SEL1 to SEL4, GN, GN_N, CRST
+     - 0 to VDD
+     - controls from the sequencer through the array's drivers
+   * - OUT
+     - 1.4 to 2.6 V
+     - buffer output onto the 2 pF output bus
+   * - COL, VBN, VPARK
+     - internal
+     - column bus, tail bias and park level shared with the column's other
+       quads
+
+The quad takes VPARK and no VBP. It biases its own cascodes, so no
+column-long VBP line has to recover at wake, and VBP serves only the column
+amplifier and buffer.
+
+The conditions below hold for every figure of section 4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Value
+   * - Supply
+     - 3.0 to 3.6 V
+   * - Temperature
+     - -40 to 85 C
+   * - Detector
+     - current source with a 100 kOhm shunt and 1 pF
+   * - Photocurrent, high gain
+     - 0 to 135 nA for the 1.2 V linear range at 2.5 us
+   * - Photocurrent, low gain
+     - 0 to 520 nA for the 1.2 V linear range at 2.5 us
+   * - Integration time
+     - 2.5 us (a count of 100 clocks)
+   * - Clock
+     - 40 MHz
+   * - Column
+     - 72 quads on the column bus (1.2 pF), 2 pF output bus
+   * - Control drivers
+     - 0 to VDD through 1 kOhm with 2 ns edges in every bench
+
+The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, worst-case
+resistors and capacitors) and fast_hot (ff, 3.6 V, 85 C, best-case resistors
+and capacitors).
+
+3 Operation
+===========
+
+3.1 Frame
+---------
+
+The sequencer's state times are counts of its 40 MHz clock. The table gives
+each state's duration and the controls that are active in it. PD_N, INT_N
+and GN_N are the complements of PD, INT and GN, except that PD_N falls one
+clock after PD rises at each entry into sleep, so that the park level's pass
+gate is released before the park switches close.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Duration
+     - Active controls
+   * - Park
+     - 10 us, once after reset
+     - RST_N
+   * - Sleep
+     - at least 10 us, then until start
+     - PD
+   * - Wake
+     - 3 us, 10 us in the first frame after reset
+     - RST_N
+   * - Reset
+     - 0.5 us
+     - RST_N, INT
+   * - Integrate
+     - 2.5 us, set by a count
+     - INT
+   * - Gap
+     - 25 ns
+     - none
+   * - Hold
+     - 0.1 us
+     - RST_N
+   * - Read signal, each pixel
+     - 250 ns
+     - RST_N, a CRST pulse, then SEL of that pixel
+   * - Pixel reset
+     - 0.5 us
+     - RST_N, INT
+   * - Read reset level, each pixel
+     - 250 ns
+     - RST_N, a CRST pulse, then SEL of that pixel
+
+A start is taken only after 10 us of sleep, and a start during a frame or an
+earlier part of the sleep is ignored. The 10 us gives the park level time to
+lift a dark column's gates. The Park state after reset sets the pass gate of
+the park level from its copy before the first sleep. A pixel's output is its
+signal read minus its reset-level read, which removes the VRST to VCM
+pedestal and the column amplifier's offset. The awake part of a frame with
+the nominal count lasts 305 clocks (7.6 us).
+
+The sequencer's ports are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - CLK
+     - in
+     - 40 MHz clock
+   * - RESET_N
+     - in
+     - asynchronous reset, low active
+   * - START
+     - in
+     - frame start, synchronised, taken only in sleep after the minimum
+       sleep
+   * - GAIN
+     - in
+     - gain of the next frame, high for high gain
+   * - INT_COUNT[11:0]
+     - in
+     - integration time in clocks, held steady while the sequencer sleeps
+   * - PD, PD_N, RST_N, INT, INT_N, SEL[4:1], GN, GN_N, CRST
+     - out
+     - channel controls, registered
+
+3.2 Power-down and wake-up
+--------------------------
+
+In sleep every injection gate of the column is parked on VPARK, above the
+gate of the brightest pixel in either gain, so each loop slews its gate down
+at wake, which is its fast direction. The bias tree holds VPARK with a
+replica at the density of an injection device at about 680 nA, fed by a
+PMOS pass device. While the channel is awake the pass gate is tied to a copy
+of the pass device. In sleep it floats on 0.5 pF to VPARK, so when the
+column's dark gates pull the line down at sleep entry the pass device lifts
+it back to the level it left. The tail switches of the quad sit above their
+tail devices, whose gate charge then stays in place through sleep. Both
+pixel switches are open in sleep, so a parked gate cannot draw current from
+VRST. The column buffer's drain is held on VSS by a keeper in sleep.
+
+4 Electrical characteristics
+============================
+
+The table gives every row of the specification and every project row with
+its limit, its worst figure over the corners and mismatch samples that the
+row runs, where that figure was found, the netlist or model it came from,
+and the run that made it. Rows not met stand in signoff/pending with their
+reasons, and stretch rows gate nothing.
+
+.. include:: results.rst
+
+@@RESULTS_NOTES@@
+
+5 Typical curves
+================
+
+The curves below were drawn by the scripts named under each, from the runs
+that `make plots` starts (lin and loop at slow_cold, wake at every corner)
+@@PLOTS_RUN@@.
+Every curve comes from the extracted quad with the column amplifier, buffer
+and bias tree on the schematic.
+
+5.1 Transfer and linearity
+--------------------------
+
+The output against photocurrent at a fixed 2.5 us of integration, in both
+gains at slow_cold (doc/plot_transfer.py), and the distance of each point
+from the endpoint line over the first 1.2 V.
+
+.. image:: plots/transfer.png
+
+.. image:: plots/inl.png
+
+5.2 Wake-up
+-----------
+
+Detector bias of the four pixels after PD is released at 100 nA, following
+one frame and a 1 ms sleep with the column's other pixels dark
+(doc/plot_wake.py). The lower panel shows the distance from the final value
+with the 1 mV band.
+
+.. image:: plots/wake.png
+
+5.3 Injection loop
+------------------
+
+Loop gain and phase at 10 and 100 nA at slow_cold, for one gate line and
+for all four driven together (doc/plot_loop.py).
+
+.. image:: plots/loop.png
+
+5.4 Frame
+---------
+
+One sequenced frame at tt after a sleep of 104 us, with the pixels at 100,
+90, 80 and 70 nA (doc/plot_frame.py, `make frame-plot`).
+
+.. image:: plots/frame_tt.png
+
+6 Injection and the model
+=========================
+
+@@MODEL@@
+
+7 Fixed pattern and the dead zone
+=================================
+
+@@SUBARRAY@@
+
+8 Power
+=======
+
+@@POWER@@
+
+9 Layout
+========
+
+The quad is drawn by layout/piaq_quad.py, which makes IHP's PCells (nmosHV,
+pmosHV, cmim, ptap1 and ntap1) one at a time in KLayout and places and wires
+them with gdstk. `make layout` writes build/layout/piaq_quad.gds, which is
+never committed, and the picture below. The quad measures 60 by 60 um, two
+pixels of 30 um each way.
+
+.. image:: plots/quad_layout.png
+
+The amplifier fills the middle band between the two pixel bands. Its eight
+NMOS input units, four for the shared branch and one for each pixel, sit in
+two rows of six with a dummy at each end, and the eight PMOS mirror units
+repeat that pattern above them under the NWell. In both arrays the shared
+branch's four units take the corners of the inner block, so their centroid
+is the centre of the array, and each pixel's unit sits next to the centre,
+point-symmetric to another pixel's (1 with 4, 2 with 3). Sixteen 12.86 um
+cmim units cover the quad above the transistors, one integration unit and
+three gain units for each pixel.
+
+The figures of `signoff run signoff/quad.toml` on the drawn quad are given
+below, from @@QUAD_RUN@@.
+
+@@QUAD_TABLE@@
+
+The wiring on the integration node is 4.3 % of the 0.25 pF integration
+unit. It lowers the pixel's swing by as much, but the column amplifier reads
+the node's charge, so the frame output does not follow it.
+
+10 Sequencer
+============
+
+The sequencer is checked by a self-checking Icarus testbench
+(verif/piaq_sequencer_tb.sv) against a reference model of the sequence
+written as a procedural walk through the frame (verif/piaq_sequencer_ref.sv),
+with independent checks of every state's duration, the one-clock gap, the
+sleep outputs, the edge order at sleep entry, the minimum sleep and the
+first wake. It runs 16 frames from a fixed seed with counts of 0, 1, 2, 100,
+4095 and random values and starts in every state. A reset test
+(verif/piaq_sequencer_reset_tb.sv) holds every input unknown through reset
+and counts unknown outputs afterwards. The kit's stock OpenROAD flow takes
+the sequencer to a routed layout at the slow and fast library corners with a
+5 % derate (piaq/flow_bench.py, flow/). The figures are given below.
+
+@@SEQ_TABLE@@
+
+11 Changes from the published cell
+==================================
+
+The cell follows the quad-share buffered direct injection pixel of the
+published 384 by 288 readout (Low Power Design Orienting 384x288 Snapshot
+Infrared Readout Integrated Circuits, section 3), which ran from 5 V in a
+0.5 um process. The changes are listed below with their reasons.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Published cell
+     - PIAQ
+     - Reason
+   * - Supply
+     - 5 V
+     - 3.0 to 3.6 V
+     - The sg13_hv devices are 3.3 V devices, and no device may see more
+       than VDD across any two terminals.
+   * - Swing
+     - 2.6 V
+     - 1.2 V linear range in both gains
+     - At 3.0 V the integration node falls from VRST (2.7 V) and the
+       injection device must stay saturated above its source at VREF
+       (1.2 V), which leaves about 1.3 V.
+   * - Integration capacitors
+     - storage of 2.45 pC
+     - cap_cmim of 0.25 pF and 0.75 pF above the transistors
+     - 100 nA for 2.5 us gives 1.0 V on 0.25 pF. The MIM capacitors are
+       linear and sit above the amplifier, so they take no transistor area.
+   * - Amplifier
+     - simple differential pair, gain above 100
+     - cascoded inputs and loads, about 92 dB
+     - The injection drain falls by 1 V during the window, and the gate line
+       must follow it without input error.
+   * - Power-down
+     - none; the pixel stage runs continuously
+     - tail and bias switches, held bias lines, both pixel switches open in
+       sleep
+     - The imager powers the array down between frames.
+   * - Park level
+     - none
+     - gates parked on VPARK in sleep, released into the fast direction
+     - Wake-up within 3 us at every corner, after dark frames and long
+       sleeps.
+   * - Sequencer
+     - on-chip timing
+     - synthesisable SystemVerilog at 40 MHz with a minimum sleep and a
+       long first wake
+     - The park level needs time to lift a dark column, and its pass gate
+       must be set once after reset.
+
+12 Estimates and what is not simulated
+======================================
+
+ngspice has no periodic noise analysis and its devices are silent in
+transient, so the readout noise is an estimate. The noise bench takes the
+injection current noise of pixel 1 from .noise at 100 nA in the hold state,
+weights it by the 2.5 us integration window, adds the column's output noise
+for both reads and kT/C for the two pixel resets and the two column resets.
+The detector's own shunt noise belongs to the detector and is left out.
+
+The following are not simulated:
+
+* the power-up ramp of the supply; every bench starts from its operating
+  point or from ngspice's transient start, and the judged frame follows a
+  real sleep
+* the row drivers themselves, which every bench represents by 1 kOhm with
+  2 ns edges, and the reference buffers of VREF, VRST and VCM, which are
+  1 kOhm sources
+* the other columns, the output multiplexer and the chip's output driver;
+  the column's other 71 quads are lumped kit devices on the shared lines
+  (array include), with their pixels dark, bright or half and half
+* mismatch of the column amplifier, the buffer and the bias tree; the 30
+  mismatch samples vary the quad alone
+* the column amplifier, buffer and bias tree as drawn; they are simulated on
+  the schematic with estimated wire loads on the column's lines
+* integrate-while-read and windowed readout, which are later work
+* substrate coupling, supply drop along the column and temperature gradients
+* device ageing under the transient excursions past VDD listed in section 13
+
+13 Open items
+=============
+
+@@OPEN@@
