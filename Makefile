@@ -75,6 +75,16 @@ frame-plot: all
 crossings: all
 	$(PYTHON) crossings/run.py --out build/crossings
 
+# The sub-array record takes the offset bench's 30 mismatch samples and the
+# model at tt, outside CI. The offset bench carries open stretch rows, so the
+# status of signoff sim does not stop the record; the script fails by itself
+# when a sample or the model's parameters are missing.
+.PHONY: subarray
+subarray: all
+	$(SIGNOFF) sim signoff/piaq.toml model --corner tt
+	$(SIGNOFF) sim -j 2 signoff/piaq.toml offset --corner tt || echo "subarray: signoff sim reported a missed row or a failed run"
+	$(PYTHON) -m piaq.subarray
+
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
