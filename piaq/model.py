@@ -59,7 +59,7 @@ DETECTOR_SHUNT = 100e3
 WINDOW         = 2.5e-6
 BOLTZMANN      = 1.380649e-23
 OVER_RANGE     = 1.2
-CUT_OFF_SHARE  = 0.1
+DARK_SWING     = 0.01
 
 
 class ModelError(ValueError):
@@ -84,14 +84,12 @@ def number(name, value, positive=False):
     return result
 
 
-def series(name, values, positive=False, length=None):
+def series(name, values, positive=False):
     if isinstance(values, (str, bytes)) or not hasattr(values, "__len__"):
         raise ModelError(f"parameter {name} is {values!r}, not a list of numbers")
     checked = tuple(number(f"{name}[{index}]", value, positive) for index, value in enumerate(values))
     if not checked:
         raise ModelError(f"parameter {name} is empty")
-    if length is not None and len(checked) != length:
-        raise ModelError(f"parameter {name} has {len(checked)} values, expected {length}")
     return checked
 
 
@@ -450,33 +448,24 @@ def frame(injection, pixel, column, buffer, current, reset_charge, duration=WIND
 # ----------------------------------------------------------------------------
 
 def shunt_current(bias, shunt=DETECTOR_SHUNT):
-    return bias / shunt
+    return numpy.asarray(bias) / shunt
 
 
 def injection_current(current, bias, common=0.0, shunt=DETECTOR_SHUNT):
     """Current the injection device must source. common is how far the
     detector common sits below VREF; the device cannot sink."""
-    return numpy.maximum(0.0, current + (numpy.asarray(bias) + common) / shunt)
+    return numpy.maximum(0.0, current + shunt_current(numpy.asarray(bias) + common, shunt))
 
 
-def node_swing(current, bias, node_cap, common=0.0, duration=WINDOW, efficiency=1.0,
-               kick=0.0, shunt=DETECTOR_SHUNT):
-    """Fall of the integration node over the window, as the offset bench
-    measures it from just before the release."""
-    return injection_current(current, bias, common, shunt) * efficiency * duration / node_cap - kick
+def cut_off(dim_swing, limit=DARK_SWING):
+    """The offset bench's rule: a pixel whose node swings less than a tenth
+    of the nominal 0.1 V at 10 nA reads dark."""
+    return numpy.asarray(dim_swing) < limit
 
 
-def cut_off(current, bias, node_cap, common=0.0, duration=WINDOW, share=CUT_OFF_SHARE,
-            shunt=DETECTOR_SHUNT):
-    """A pixel integrating less than a tenth of its photocurrent's swing
-    reads dark, the offset bench's rule."""
-    swing = node_swing(current, bias, node_cap, common, duration, shunt=shunt)
-    return swing < share * current * duration / node_cap
-
-
-def over_range(current, bias, node_cap, common=0.0, duration=WINDOW, efficiency=1.0,
-               kick=0.0, limit=OVER_RANGE, shunt=DETECTOR_SHUNT):
-    return node_swing(current, bias, node_cap, common, duration, efficiency, kick, shunt) > limit
+def over_range(bright_swing, limit=OVER_RANGE):
+    """The offset bench's rule: a node swing past 1.2 V at 100 nA."""
+    return numpy.asarray(bright_swing) > limit
 
 
 # ----------------------------------------------------------------------------

@@ -32,7 +32,6 @@ SEED = 20240613
 SAMPLES = 30
 DIM, BRIGHT = 10e-9, 100e-9
 COMMONS = (0.0, 1e-3, 2e-3, 3e-3, 5e-3)
-DARK_SWING = 0.01
 SWINGS = re.compile(r"^\* pixel (\d) swings (\S+) V at 10 nA and (\S+) V at 100 nA\s*$")
 
 
@@ -168,7 +167,7 @@ def pixel_table(record):
 
 def cut_off_bias(table, common=0.0):
     """Bias below which a pixel swings less than the dark limit at 10 nA."""
-    level = numpy.interp(DARK_SWING + table.kick, table.falls, table.currents)
+    level = numpy.interp(model.DARK_SWING + table.kick, table.falls, table.currents)
     return (level - DIM) * model.DETECTOR_SHUNT - table.bias_shift - common
 
 
@@ -209,8 +208,8 @@ def predict(table, biases, common=0.0):
     lit = output(table, BRIGHT, biases, common)
     dark = output(table, 0.0, biases, common)
     typical = output(table, 0.0, numpy.array([float(numpy.mean(biases))]), common)[0]
-    return Prediction(float((dim < DARK_SWING).mean()), float((bright > model.OVER_RANGE).mean()),
-                      float((lit > model.OVER_RANGE).mean()), float(lit.std()), float(bright.std()),
+    return Prediction(float(model.cut_off(dim).mean()), float(model.over_range(bright).mean()),
+                      float(model.over_range(lit).mean()), float(lit.std()), float(bright.std()),
                       float(lit.mean()), float(dark.mean()), float(typical))
 
 
@@ -400,8 +399,8 @@ def main(argv=None):
         predicted_dim = node_swing(table, DIM, measured)
         tested = {"bright_mean": float((predicted_bright - bright).mean()),
                   "bright_rms": float(numpy.sqrt(((predicted_bright - bright) ** 2).mean())),
-                  "cut_off": int((predicted_dim < DARK_SWING).sum()),
-                  "over_range": int((predicted_bright > model.OVER_RANGE).sum()),
+                  "cut_off": int(model.cut_off(predicted_dim).sum()),
+                  "over_range": int(model.over_range(predicted_bright).sum()),
                   "dim_rms": float(numpy.sqrt(((predicted_dim - dim) ** 2).mean()))}
         source = commit()
         Path(args.rst).write_text(record_rst(samples, kind, spread, table, draws, sweep, tested, source) + "\n")

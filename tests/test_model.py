@@ -202,26 +202,16 @@ def test_frame_rises_with_light_and_keeps_its_sign():
 # Offset
 # ----------------------------------------------------------------------------
 
-def test_offset_current_and_cut_off():
+def test_offset_current_and_rules():
     assert model.shunt_current(1e-3) == pytest.approx(10e-9)
+    assert model.shunt_current(-1e-3) == pytest.approx(-10e-9)
     assert model.injection_current(10e-9, -0.5e-3) == pytest.approx(5e-9)
     assert model.injection_current(10e-9, -2e-3) == 0
-    # the offset bench's rule: under a tenth of the swing at 10 nA is dark
-    assert model.cut_off(10e-9, -0.95e-3, 0.25e-12)
-    assert not model.cut_off(10e-9, -0.85e-3, 0.25e-12)
-    assert not model.cut_off(10e-9, +2e-3, 0.25e-12)
-    # a common 1 mV below VREF brings the -0.95 mV pixel back
-    assert not model.cut_off(10e-9, -0.95e-3, 0.25e-12, common=1e-3)
-    flags = model.cut_off(10e-9, numpy.array([-2e-3, 0.0]), 0.25e-12)
-    assert list(flags) == [True, False]
-
-
-def test_over_range_and_swing():
-    assert model.node_swing(100e-9, 0.0, 0.25e-12) == pytest.approx(1.0)
-    assert model.node_swing(100e-9, 1e-3, 0.25e-12) == pytest.approx(1.1)
-    assert model.node_swing(100e-9, 0.0, 0.25e-12, kick=5e-3) == pytest.approx(0.995)
-    assert model.over_range(100e-9, 2.1e-3, 0.25e-12)
-    assert not model.over_range(100e-9, 1.9e-3, 0.25e-12)
+    # a common 1 mV below VREF brings a -1.5 mV pixel back to 5 nA
+    assert model.injection_current(10e-9, -1.5e-3, common=1e-3) == pytest.approx(5e-9)
+    assert list(model.injection_current(100e-9, numpy.array([1e-3, -1e-3]))) == pytest.approx([110e-9, 90e-9])
+    assert list(model.cut_off([0.009, 0.011])) == [True, False]
+    assert list(model.over_range([1.21, 1.19])) == [True, False]
 
 
 # ----------------------------------------------------------------------------
