@@ -32,6 +32,7 @@ XBIAS   VDD VSS IBIAS VREF PD PD_N VBN VBP VPARK piaq_bias
 * no output bus in a quad bench
 Xarray  VDD VSS COL VSS VBN VPARK PD PD_N VREF piaq_array
 Xcontrols VDD VSS VRST RST_N INT INT_N GN GN_N piaq_array_controls
+Xdecap    VRST VSS piaq_refcap
 
 * ----------------------------------------------------------------------------
 * Controls

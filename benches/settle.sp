@@ -61,6 +61,7 @@ Rsel    SELS    SEL     1k
 Xbias   VDD 0 IBIAS VREF PD PD_N VBN VBP VPARK                 piaq_bias
 Xarray  VDD 0 COL out VBN VPARK PD PD_N VREF                    piaq_array
 Xcontrols VDD 0 VRST RST_N INT INT_N GN GN_N piaq_array_controls
+Xdecap    VRST 0 piaq_refcap
 Xdet    DET DETCOM                                             piaq_detector iph=0
 Xpix    VDD 0 DET GATE VRST COL RST_N INT INT_N SEL GN GN_N    piaq_pixel
 Xcsa    VDD 0 COL CSAOUT VCM CRST GN GN_N VBN VBP PD PD_N      piaq_csa

@@ -88,6 +88,7 @@ Xd2   det2 detcom piaq_detector iph={iph}
 Xd3   det3 detcom piaq_detector iph={iph}
 Xd4   det4 detcom piaq_detector iph={iph}
 Xarr  vdd 0 col out vbn vpark pd pd_n vref piaq_array
+Xctl  vdd 0 vrst rst_n int int_n gn gn_n piaq_array_controls
 
 .option noopiter
 

@@ -25,6 +25,7 @@ Rcm     vcm_src   vcm  1k
 Ibias   0  ibias  1u
 Xbias   vdd 0 ibias vref pd pd_n vbn vbp vpark piaq_bias
 Xarr    vdd 0 colq 0 vbn vpark pd pd_n vref piaq_array
+Xctl    vdd 0 vrst rst_n int int_n gn gn_n piaq_array_controls
 
 * hold state: the reset switch, a PMOS, carries the injection current
 Vlow    low_src   0  0
