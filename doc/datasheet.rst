@@ -324,17 +324,135 @@ One sequenced frame at tt after a sleep of 104 us, with the pixels at 100,
 6 Injection and the model
 =========================
 
-@@MODEL@@
+The model (piaq/model.py) takes its parameters from block simulations at
+the same corner, which the model bench (piaq/model_bench.py) runs through
+the sign-off's model header and netlist: the capacitor units, the quad's
+operating point and small-signal terms, the capacitances of the pixel's
+nodes, a dark pixel, the injection noise, the column amplifier's charge
+transfer and the buffer's DC transfer. It then runs the transistor chain
+(extracted quad, column amplifier, buffer, bias tree and the array loads,
+driven with the sequencer's edges) at 100 nA in high gain, and compares
+the two integrated outputs. Nothing in the model is fitted.
+
+6.1 Injection efficiency
+------------------------
+
+The buffered direct injection equation gives the efficiency from the
+amplifier gain A, the injection transconductance gm and the detector's
+100 kOhm shunt Rd.
+
+.. math::
+
+   \eta_{loop} = \frac{A\, g_m R_d}{1 + A\, g_m R_d}
+
+With A near 45,000 and gm near 1.4 uS at tt it gives 0.9998, while the inj
+bench measures 0.992. The equation holds only while the drain stands still.
+During integration the drain falls about 1 V, and the loop must move the
+injection gate with it. The gate line (C_gt, 0.35 pF with its compensation)
+must rise by gds/gm of the drain's fall, and the drain pulls the line down
+through about 0.94 fF of gate-drain overlap and wiring (C_gd). The
+amplifier delivers that charge only through an error at its input, which
+is the detector node, so the shunt and the detector capacitance supply a
+current C_leak dV_D/dt in place of the injection device.
+
+.. math::
+
+   C_{leak} = \frac{C_{gd} + C_{gt}\, g_{ds}/g_m}{g_{m,amp} R_d}
+
+Here gm,amp is the amplifier's transconductance into the gate line, about
+8.1 uS, so gm,amp Rd is below 1. At tt C_leak is 1.55 fF at the start of the
+window and 2.0 fF at its end, against 0.268 pF on the integration node, so
+about 0.75 % of the charge is lost where the loop equation loses 0.02 %. A
+separate small-signal run that moves the drain and reads the detector
+current gives C_leak within 3 % of the equation. The table compares the
+equation, the model and the inj bench on the extracted quad.
+
+@@INJ_TABLE@@
+
+6.2 Charge left on the drain and the chain
+------------------------------------------
+
+At hold the integrate switch opens and the drain returns to VRST, lifting
+the integration node through their coupling, so the column reads the
+node's capacitance less that coupling. About 2.5 % of the charge stays
+behind at tt. The column amplifier moves the node's charge onto its 0.246 pF
+feedback unit (four units in low gain), and the buffer follows with a gain
+near 0.999. The column's and buffer's transfers are taken at the frame's two
+reads, so the model holds no nonlinearity between them; the lin bench
+measures the INL.
+
+6.3 Agreement
+-------------
+
+The model's integrated output at 100 nA in high gain is compared with the
+transistor chain at every corner below. Low gain (400 nA) is printed beside
+it and has no row.
+
+@@MODEL_TABLE@@
+
+6.4 Noise
+---------
+
+The model adds kT/C of the integration and feedback capacitors to the
+injection current's noise from .noise, weighted by the integration window.
+It is an estimate for the reasons given in section 12. @@NOISE@@
 
 7 Fixed pattern and the dead zone
 =================================
 
-@@SUBARRAY@@
+A detector bias error e (DET less VREF) draws e/Rd through the shunt, 10 nA
+for each millivolt, which is about 0.1 V of output in high gain. The spread
+of the bias is therefore the main fixed pattern of the array before any
+trim, and it has a dead zone at low light: a pixel whose bias sits below
+VREF by more than its photocurrent times 100 kOhm would need negative
+injection, so it carries no current and reads dark. At 10 nA that is any
+bias more than 1 mV below VREF.
+
+The sub-array record (doc/subarray.rst, written by piaq/subarray.py through
+`make subarray`) draws the 6912 quads of a 192 by 144 sub-array from the 30
+mismatch samples of the offset bench at tt, keeping the quad's common part
+(the mean of its four biases) apart from the pixel parts, and applies the
+model to each pixel. The table compares it with the transistor samples.
+
+@@SUBARRAY_TABLE@@
+
+Returning the detector common a few millivolts below VREF makes every pixel
+inject that offset over 100 kOhm as well as its photocurrent, so fewer
+pixels are cut off, at the cost of a pedestal of about 99 mV for each
+millivolt and of range at full scale. The model gives the trade below.
+
+@@TRADE_TABLE@@
+
+A return of 1 to 2 mV below VREF is the useful range without trim. The
+histogram shows the biases of the sub-array (model) and of the samples
+(extracted), with the level below which a pixel is cut off at 10 nA.
+
+.. image:: plots/subarray_offsets.png
 
 8 Power
 =======
 
-@@POWER@@
+The pixel stage draws its active power only while the channel is awake,
+for 305 clocks (7.6 us) of a frame with the nominal count, and sleeps on its
+power-down current for the rest of the frame. The average pixel-stage power
+at a frame rate f is therefore
+
+.. math::
+
+   P_{pixel} = \frac{1}{4}\left[P_{quad}\, t_{awake} f + V_{DD} I_{pd} (1 - t_{awake} f)\right]
+
+The power-down current I_pd of the pd bench covers the quad, the column
+amplifier, the buffer and the bias tree, so the sleep term is an upper
+bound for the pixel stage. The table gives the figures of @@POWER_RUN@@
+at 30 frames a second, beside the published cell's pixel stage of 1 mW for
+128 by 128 pixels, 61 nW a pixel, which ran continuously (Low Power Design
+Orienting 384x288 Snapshot Infrared Readout Integrated Circuits, section 5).
+
+@@POWER_TABLE@@
+
+The column amplifier and buffer draw about 90 uA while the channel is
+awake (pd bench, reset state), once for each column of 72 quads, and are
+not part of the pixel stage.
 
 9 Layout
 ========

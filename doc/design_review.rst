@@ -15,8 +15,9 @@ so they are recorded here in the same form.
 
 The first cut was then simulated against the array it sits in, which gave
 the second round of section 3, and the park level that came out of it was
-reviewed on its own (section 4). Section 5 holds the cases of a second
-reading of the plan, each with what the simulation showed.
+reviewed on its own (section 4), where DR31 and DR32 came from the
+column's loads on the control lines and VRST. Section 5 holds the cases of a
+second reading of the plan, each with what the simulation showed.
 
 2 Findings
 ==========
@@ -377,6 +378,23 @@ ripple, and on its stability (no ringing at any corner).
        spread, and the coupling capacitor is doubled to 0.5 pF. Not rerun
        under mismatch.
      - none under mismatch; the wake rows at the nominal corners.
+   * - DR31
+     - With the column's 284 other reset switches on VRST, their gate edge
+       and channel charge lifted VRST by 0.39 V through its 1 kOhm source at
+       sleep entry at slow_cold, and the isolated integration drains kept
+       3.1 V, 100 mV more than VDD.
+     - medium
+     - 20 pF of cap_cmim decoupling on VRST at the column foot
+       (ip/piaq_refcap.sp), in the channel and in every transient quad and
+       column bench.
+     - device_stress row (missed by 15 to 17 mV, see the pending list);
+       frame rows.
+   * - DR32
+     - The column buffer's power-down switch left the follower's drain
+       45 mV below VSS for the whole sleep under a gate at VDD.
+     - low
+     - A keeper holds the drain on VSS in sleep.
+     - device_stress row; powerdown_current row.
 
 5 Cases of a second reading of the plan
 ========================================

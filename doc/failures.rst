@@ -332,13 +332,19 @@ The benches drove RST_N, INT, INT_N, GN and GN_N through 1 kOhm with only the
 quad's own switch gates on them. With the column's other 284 pixel switches
 of each kind and the lines' 4.3 mm of wire added as lumped kit devices
 (array include), the kicks of the column amplifier's gain switches on GN and
-GN_N fell from 30 to 19 mV at slow_cold in the frame bench, but the channel
-charge of the column's 284 reset switches now kicks VRST and every
-isolated integration drain by up to 100 mV past VDD at sleep entry. The
-lumped integration and gain nodes first started where the bench's transient
-operating point left them, near 0 V, and the first reset then pulled RST_N
-265 mV below VSS. They are now held at VRST through 10 kOhm, as the dark
-pixels of a running array are. VRST also got its 0.86 pF of wire.
+GN_N fell from 30 to 19 mV at slow_cold in the frame bench, but the gate
+edge and channel charge of the column's reset switches lifted VRST by
+0.39 V through its 1 kOhm source at sleep entry, and the isolated
+integration drains kept 3.1 V, 100 mV more than VDD. The lumped integration
+and gain nodes first started where the bench's transient operating point
+left them, near 0 V, and the first reset then pulled RST_N 265 mV below
+VSS. They are now held near VRST through 100 kOhm and 33 kOhm, as the dark
+pixels of a running array are; with 10 kOhm the wake bench's second
+operating point failed at slow_cold. VRST got its 0.86 pF of wire and 20 pF
+of cap_cmim decoupling at the column foot (ip/piaq_refcap.sp). The frame
+bench then gives 15.2 mV at slow_cold and 16.6 mV at tt past VDD, on GN
+during the reads, where the output's steps couple through the column
+amplifier's gain switches into a line held at VDD through 1 kOhm.
 
 1.30 Column buffer drain below VSS in sleep
 -------------------------------------------
@@ -348,6 +354,42 @@ drain 42 to 46 mV below VSS for the whole sleep at slow_cold, while its gate
 sat at VDD, 45 mV more than VDD across the device. A keeper of 0.6/0.6 um
 now holds the drain on VSS in sleep. With it and the control-line loads of
 1.29, the pd bench gives 14.0 nA at fast_hot, against 12.5 nA before.
+
+1.31 Pixels cut off before trim
+-------------------------------
+
+A pixel whose detector bias sits more than 1 mV under VREF carries no
+current at 10 nA and reads dark, and over the 30 mismatch samples at tt 25
+of 120 pixels do so on the extracted quad. The offset bench was run on the
+schematic quad with the amplifier's input and mirror units enlarged, at tt
+with 30 samples:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input and mirror units
+     - Bias sigma
+     - Cut off at 10 nA
+     - Device area of the amplifier's units
+   * - 10/5 and 4/5 um (drawn)
+     - 1.33 mV
+     - 0.317
+     - 560 um2
+   * - 20/10 and 8/10 um
+     - 0.66 mV
+     - 0.133
+     - 2240 um2
+   * - 40/20 and 16/20 um
+     - 0.33 mV
+     - 0 of 120
+     - 8960 um2
+
+Only the largest meets the stretch row on 30 samples, with more device area
+than the whole 3600 um2 quad, and the model still gives about 0.1 % of a
+sub-array's pixels cut off at that spread. The drawn units are kept, and
+the row stays open. A trim of the shared branch, or a detector common
+returned 1 to 2 mV below VREF (section 7 of the datasheet), is the way to
+meet it.
 
 2 Benches
 =========

@@ -2,7 +2,6 @@
 # piaq/curves.py    Datasheet curves read from bench run folders
 # ============================================================================
 
-import math
 import os
 import re
 import tomllib
@@ -12,6 +11,7 @@ from pathlib import Path
 from piaq.measure import (check_rising, check_sweep, deviations, edges, integration_window,
                           last_excursion, linearity, sample_reads, span_end, steady_level,
                           sweep_points, value_at)
+from piaq import waveform
 from piaq.waveform import MeasurementError, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -258,35 +258,13 @@ class Crossover:
 
 def read_columns(path, scale="frequency"):
     """Columns of a wrdata file whose first column is `scale`, by name."""
-    path = Path(path)
-    if not path.exists():
-        raise MeasurementError(f"{path}: missing")
-    lines = path.read_text().splitlines()
-    header = lines[0].split() if lines else []
-    if not header:
-        raise MeasurementError(f"{path}: empty")
-    if header[0] != scale:
-        raise MeasurementError(f"{path}: first column is {header[0]!r}, not {scale}")
-    columns = [[] for _ in header]
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != len(header):
-            raise MeasurementError(f"{path}:{number}: {len(fields)} fields, expected {len(header)}")
-        for column, field in zip(columns, fields):
-            try:
-                value = float(field)
-            except ValueError:
-                raise MeasurementError(f"{path}:{number}: not a number: {field!r}") from None
-            if not math.isfinite(value):
-                raise MeasurementError(f"{path}:{number}: {field!r} is not finite")
-            column.append(value)
-    if len(columns[0]) < 2:
+    columns = waveform.read_columns(path, scale)
+    points = columns[scale]
+    if len(points) < 2:
         raise MeasurementError(f"{path}: fewer than two points")
-    if any(second <= first for first, second in zip(columns[0], columns[0][1:])):
+    if any(second <= first for first, second in zip(points, points[1:])):
         raise MeasurementError(f"{path}: {scale} is not increasing")
-    return dict(zip(header, columns))
+    return columns
 
 
 def crossover(frequency, gain_db, phase_deg):

@@ -24,9 +24,7 @@ import sys
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
-import numpy
-
-from piaq import model
+from piaq import model, waveform
 from piaq.measure import edges, sample_reads, value_at
 from piaq.netlist import logical_lines
 from piaq.waveform import MeasurementError, read_wrdata
@@ -110,30 +108,10 @@ def repeated(found, name, count, source="log"):
 def read_columns(path, scale):
     """A wrdata file written with wr_singlescale and wr_vecnames whose first
     column is `scale`, such as frequency."""
-    path = Path(path)
-    if not path.exists():
-        raise MeasurementError(f"{path}: missing")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines:
-        raise MeasurementError(f"{path}: empty")
-    header = lines[0]
-    if header[0] != scale:
-        raise MeasurementError(f"{path}: first column is {header[0]!r}, not {scale}")
-    columns = [[] for _ in header]
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(header):
-            raise MeasurementError(f"{path}:{number}: {len(fields)} fields, expected {len(header)}")
-        for column, field in zip(columns, fields):
-            try:
-                value = float(field)
-            except ValueError:
-                raise MeasurementError(f"{path}:{number}: not a number: {field!r}") from None
-            if not math.isfinite(value):
-                raise MeasurementError(f"{path}:{number}: {field!r} is not finite")
-            column.append(value)
-    if len(columns[0]) < 2:
+    columns = waveform.read_columns(path, scale)
+    if len(columns[scale]) < 2:
         raise MeasurementError(f"{path}: fewer than two rows")
-    return dict(zip(header, columns))
+    return columns
 
 
 # ----------------------------------------------------------------------------

@@ -38,33 +38,36 @@ class Waveform:
         return name in self.columns
 
 
-def read_wrdata(path):
-    """Read a file written with wr_singlescale and wr_vecnames set."""
+def read_columns(path, scale="time"):
+    """Columns by name of a file written with wr_singlescale and wr_vecnames,
+    whose first column is `scale`."""
     path = Path(path)
     if not path.exists():
         raise MeasurementError(f"{path}: missing")
-    with open(path) as handle:
-        header = handle.readline().split()
-        if not header:
-            raise MeasurementError(f"{path}: empty")
-        if header[0] != "time":
-            raise MeasurementError(f"{path}: first column is {header[0]!r}, not time")
-        data = [[] for _ in header]
-        for number, line in enumerate(handle, start=2):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != len(header):
-                raise MeasurementError(f"{path}:{number}: {len(fields)} fields, expected {len(header)}")
-            for column, field in zip(data, fields):
-                try:
-                    value = float(field)
-                except ValueError:
-                    raise MeasurementError(f"{path}:{number}: not a number: {field!r}") from None
-                if not math.isfinite(value):
-                    raise MeasurementError(f"{path}:{number}: {field!r} is not finite")
-                column.append(value)
-    return Waveform(dict(zip(header, data)), source=str(path))
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines:
+        raise MeasurementError(f"{path}: empty")
+    header = lines[0]
+    if header[0] != scale:
+        raise MeasurementError(f"{path}: first column is {header[0]!r}, not {scale}")
+    columns = [[] for _ in header]
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(header):
+            raise MeasurementError(f"{path}:{number}: {len(fields)} fields, expected {len(header)}")
+        for column, field in zip(columns, fields):
+            try:
+                value = float(field)
+            except ValueError:
+                raise MeasurementError(f"{path}:{number}: not a number: {field!r}") from None
+            if not math.isfinite(value):
+                raise MeasurementError(f"{path}:{number}: {field!r} is not finite")
+            column.append(value)
+    return dict(zip(header, columns))
+
+
+def read_wrdata(path):
+    """Read a file written with wr_singlescale and wr_vecnames set."""
+    return Waveform(read_columns(path, "time"), source=str(path))
 
 
 def read_raw(path):

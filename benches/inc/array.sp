@@ -103,8 +103,8 @@ Cgain   gain     VSS  213p
 * since the bench's operating point leaves them where the transient start
 * does, and holds them through sleep.
 Ehold   level    VSS      VRST  VSS  1
-Rstore  level    storage  10k
-Rgain   level    gain     10k
+Rstore  level    storage  100k
+Rgain   level    gain     33k
 
 Cvrst   VRST   VSS  0.86p
 Crst_n  RST_N  VSS  0.86p

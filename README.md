@@ -24,42 +24,9 @@ PIAQ is a quad-share buffered direct injection (QSBDI) pixel cell and its column
   IBIAS (1 uA) --> piaq_bias: VBN, VBP held in power-down, VPARK pull-up
 ```
 
-The channel (ip/piaq_channel.sp) has the ports below. Controls swing from 0 to VCTRL, which equals VDD, since the array's row drivers run from VDD, and GN high selects high gain in both the pixel and the column amplifier.
+The datasheet, doc/datasheet.rst, gives the ports, operating conditions, frame timing, every figure with its source and run, the main curves, the model, the sub-array's fixed pattern, the power at a stated frame rate, the layout and what changed from the published cell.
 
-| Port | Level | Function |
-|---|---|---|
-| VDD, VSS | 3.0 to 3.6 V | supply |
-| IBIAS | 1 uA into the pin | reference current, kept flowing in power-down |
-| VREF, VRST, VCM | 1.2, 2.7, 1.6 V | detector bias, pixel reset level, column reference |
-| DET1..DET4 | VREF | detector inputs |
-| PD, PD_N, RST_N, INT, INT_N, SEL1..SEL4, GN, GN_N, CRST | 0 to VCTRL | controls from the sequencer through the array's drivers |
-| OUT | 1.4 to 2.6 V | buffer output onto the 2 pF output bus |
-| COL, VBN, VPARK | | column bus, tail bias and park level shared with the other quads of the column |
-
-The quad takes VPARK and no VBP. It biases its own cascodes, so no column-long VBP line has to recover at wake, and VBP serves only the column amplifier and buffer.
-
-In sleep every injection gate of the column is parked on VPARK, above the gate of the brightest pixel in either gain, so each loop slews its gate down at wake, which is its fast direction. The bias tree holds VPARK with a replica at the density of an injection device at about 680 nA, fed by a PMOS pass device. While the channel is awake the pass gate is tied to a copy of the pass device. In sleep it floats on 0.5 pF to VPARK, so when the column's dark gates pull the line down at sleep entry the pass device lifts it back, with about 80 uA, to the level it left. The tail switches of the quad sit above their tail devices, whose gate charge then stays in place through sleep.
-
-## 2 Operation
-
-The sequencer runs from a 40 MHz clock, and its state times are counts of that clock. The table gives each state's duration and the controls that are active in it. PD_N, INT_N and GN_N are the complements of PD, INT and GN, except that PD_N falls one clock after PD rises at each entry into sleep, so that the park level's pass gate is released before the park switches close.
-
-| State | Duration | Active controls |
-|---|---|---|
-| Park | 10 us, once after reset | RST_N |
-| Sleep | at least 10 us, then until start | PD |
-| Wake | 3 us, 10 us in the first frame after reset | RST_N |
-| Reset | 0.5 us | RST_N, INT |
-| Integrate | 2.5 us, set by a count | INT |
-| Gap | 25 ns | none |
-| Hold | 0.1 us | RST_N |
-| Read signal, each pixel | 250 ns | RST_N, a CRST pulse, then SEL of that pixel |
-| Pixel reset | 0.5 us | RST_N, INT |
-| Read reset level, each pixel | 250 ns | RST_N, a CRST pulse, then SEL of that pixel |
-
-A start is taken only after 10 us of sleep, and a start during a frame or an earlier part of the sleep is ignored. The 10 us gives the park level time to lift a dark column's gates. The Park state after reset sets the pass gate of the park level from its copy before the first sleep. A pixel's output is its signal read minus its reset-level read.
-
-## 3 Results
+## 2 Results
 
 The table gives every row of the specification and every project row with its limit, the worst figure over the corners and samples that the row runs, where that figure was found, the netlist it came from and the run that made it. Every bench that holds the quad simulates the drawn quad's extraction (section 4), with the column amplifier, buffer and bias tree on the schematic. The column's own benches load the bus with one schematic pixel. Rows not met stand in signoff/pending with their reasons, and stretch rows gate nothing. The table is written by doc/results_table.py from the run's spec table. The model, the sequencer's bench and flow and the datasheet are not built yet, so their rows are not measured.
 
@@ -103,48 +70,9 @@ The judged frame of that run at tt is below (extracted quad). It follows 104 us 
 
 CI (`.ci/run` on a clean clone with an empty HOME) took 800 s of wall time on 8 cores for commit 8a6e3f3.
 
-## 4 Quad layout
+## 3 Setting up
 
-The quad is drawn by layout/piaq_quad.py, which makes IHP's PCells (nmosHV, pmosHV, cmim, ptap1 and ntap1) one at a time in KLayout and places and wires them with gdstk. `make layout` writes build/layout/piaq_quad.gds, which is never committed, and the picture below. The quad measures 60 by 60 um.
-
-The amplifier fills the middle band between the two pixel bands. Its eight NMOS input units, four for the shared branch and one for each pixel, sit in two rows of six with a dummy at each end. The eight PMOS mirror units repeat that pattern above them under the NWell, with the upper row turned round. In both arrays the shared branch's four units take the corners of the inner block, so their centroid is the centre of the array, and each pixel's unit sits next to the centre, point-symmetric to another pixel's (1 with 4, 2 with 3). A strip on the right holds one slice for each branch, with the NMOS cascode at the foot and the park switch, load switch and PMOS cascode in the NWell above it. One Metal3 column joins each slice's output to its pixel's gate line. The shared branch's cascodes are drawn with four and two fingers, and the tail device, its power-down switch and the cascode-bias leg stand in the strip's right column. Each pixel's injection device, gate compensation and switches take one corner of a pixel band, mirrored into the four corners, so the four injection devices are drawn alike. Sixteen 12.86 um cmim units cover the whole quad above the transistors, one integration unit and three gain units for each pixel, with the bottom plates on one Metal5 sheet at VSS and each top plate dropping through a TopVia1 island in the centre channel. The gain capacitor is therefore three units in parallel where the schematic has one 22.31 um square, with 0.3 % less area, and LVS merges the units. The pixel controls and supplies run as Metal4 lines across both pixel bands, and every port is labelled once in the top cell.
-
-![Quad layout](doc/plots/quad_layout.png)
-
-The table gives the figures of `signoff run signoff/quad.toml` on the drawn quad, in the CI run of commit 8a6e3f3. Injection efficiency is simulated on Magic's extraction, with wiring capacitance only, and each corner prints the four pixels.
-
-| Figure | Result |
-|---|---|
-| DRC, KLayout deck of the kit | no violation |
-| LVS, Magic and netgen | 86 devices and 22 ports match |
-| Area | 3600 um2 |
-| Wiring capacitance | 676 fF in all, of which 10.6 to 10.7 fF on each integration node, 15.1 to 15.6 fF on each gain node, 26.4, 20.4, 25.2 and 18.7 fF on gate lines 1 to 4, 12.8, 17.6, 11.6 and 16.2 fF on detector inputs 1 to 4 |
-| Injection efficiency, 100 nA, high gain | 0.99244 to 0.99256 at tt, 0.99360 to 0.99372 at slow_cold, 0.99084 to 0.99096 at fast_hot |
-| Planted fault, the Via2 of the detector risers left out | caught by LVS |
-
-The wiring on the integration node is 4.3 % of the 0.25 pF integration unit. It lowers the pixel's swing by as much, but the column amplifier reads the node's charge, so the frame output does not follow it. The gate lines of the left pixels cross the quad on Metal4 to their slices and carry about 6 fF more than the right ones, against 0.2 pF of gate compensation. The integration nodes of neighbouring pixels couple by 0.6 fF where their top plates drop side by side, and neighbouring gate lines by 0.5 fF.
-
-The steps took the wall-clock times below on the 8-core build host, in the runs of the layout's commit 6427388.
-
-| Step | Time |
-|---|---|
-| `make layout`, GDS and picture | 2 s, of which the script 0.7 s |
-| `signoff extract signoff/quad.toml` | 2 s |
-| DRC | 8 s |
-| LVS and extraction | 1.3 s each |
-| Injection efficiency at three corners | 43 s |
-| Planted fault | 3 s |
-| `signoff run signoff/quad.toml`, whole | 47 s |
-
-The channel's configuration, signoff/piaq.toml, lists the drawn quad as a leaf cell, so every channel bench that holds the quad simulates this extraction.
-
-## 5 Crossings
-
-Each block's shortest bench was run once, outside CI, at the crossings of the specification's ranges that the corners do not cover: slow process at 85 C and 3.0 V, fast process at 85 C and 3.0 V, slow process at -40 C and 3.6 V, and the passives' corners against the transistors'. The figures and the run that made them are in the crossings record, doc/crossings.rst.
-
-## 6 Setting up
-
-The project needs these tools on the machine: ngspice 45 with XSPICE d_cosim and its Icarus support, Icarus Verilog, the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout with IHP's PCell library, Python 3.11 with its venv module, GNU make, and `signoff`, the sign-off command. Both commands below first build a virtual environment in build/venv from requirements.txt, which pins pytest, matplotlib, gdstk, klayout and numpy, so they run on a fresh machine with an empty HOME. The last line that `signoff run` prints is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs these tools on the machine: ngspice 45 with XSPICE d_cosim and its Icarus support, Icarus Verilog, the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout with IHP's PCell library, OpenROAD with Yosys and the OpenROAD flow scripts under `$FLOW_HOME`, Python 3.11 with its venv module, GNU make, and `signoff`, the sign-off command. Both commands below first build a virtual environment in build/venv from requirements.txt, which pins pytest, matplotlib, gdstk, klayout and numpy, so they run on a fresh machine with an empty HOME. The last line that `signoff run` prints is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 One frame at the typical corner, with a PNG of its waveforms in doc/plots/frame_tt.png:
 
@@ -154,20 +82,22 @@ The tests and the whole sign-off, the command that CI runs:
 
     make check
 
-`make layout` draws the quad into build/layout/piaq_quad.gds and redraws its picture, doc/plots/quad_layout.png. `make tables` writes the gm/ID tables, `make sizes` prints every block's first-cut sizes from them, `make cosim` builds the sequencer for d_cosim, and `make bench BENCH=lin CORNER=slow_cold` runs one bench at one corner. `make crossings` runs each block's shortest bench at the crossings of section 5, outside CI. `.ci/run` installs the Debian packages that the build uses (make, patch, rsync) and runs `make check`.
+`make layout` draws the quad into build/layout/piaq_quad.gds and redraws its picture, doc/plots/quad_layout.png. `make tables` writes the gm/ID tables, `make sizes` prints every block's first-cut sizes from them, `make cosim` builds the sequencer for d_cosim, and `make bench BENCH=lin CORNER=slow_cold` runs one bench at one corner. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI, for the record in doc/crossings.rst. `make plots` reruns the lin, wake and loop benches and redraws the datasheet's curves, `make subarray` writes the sub-array record (doc/subarray.rst) and its histogram, and `make seq` and `make flow` run the sequencer's testbench and its OpenROAD flow by hand. `.ci/run` installs the Debian packages that the build uses (make, patch, rsync) and runs `make check`.
 
-## 7 Repository
+## 4 Repository
 
 | Folder | Contents |
 |---|---|
 | ip/ | one SPICE file for each block, and the quad and channel levels |
 | layout/ | the quad's layout script, which places the kit's PCells and wires them |
 | rtl/ | the sequencer and its d_cosim wrapper |
-| benches/ | one ngspice deck for each bench, and the shared detector, array and sequencer includes |
+| verif/ | the sequencer's self-checking testbench, its reference model and its reset test |
+| flow/ | configuration and timing script of the sequencer's OpenROAD flow |
+| benches/ | one ngspice deck for each bench, the model's block decks, and the shared detector, array and sequencer includes |
 | sizing/ | the gm/ID sweep and one sizing script for each block |
-| piaq/ | measurement code (waveforms, rawfiles, settling, wake-up, frame reads, INL, device stress) and the loop bench's command |
+| piaq/ | the model, the sub-array script, measurement code (waveforms, rawfiles, settling, wake-up, frame reads, INL, device stress, curves) and the command benches (loop, model, seq, flow) |
 | signoff/ | the locked limits, the sign-off configuration and the pending list |
 | tests/ | pytest tests, written cases, and planted faults |
 | crossings/ | the crossings runner and its configuration with the passive corners |
-| doc/ | design review, design failures, crossings record, plots and their generators |
+| doc/ | datasheet, design review, design failures, crossings and sub-array records, plots and their generators |
 
