@@ -586,4 +586,33 @@ The following are not simulated:
 13 Open items
 =============
 
-@@OPEN@@
+The rows below are not met. Each stands in signoff/pending with its best
+figure and the attempts recorded in the design failures record, where
+analysis and three attempts show it out of reach.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Best figure
+     - Reason
+   * - Device stress (project row)
+     - VDD across any two terminals
+     - @@STRESS@@
+     - The column amplifier's output steps during the reads couple through
+       its gain switches into GN, which the row driver holds at VDD through
+       1 kOhm, for nanoseconds.
+   * - Readout noise (stretch)
+     - 300 uV
+     - @@NOISE_ROW@@
+     - The amplifier's noise across the 100 kOhm detector; kT/C alone is
+       261 uV.
+   * - Column settling (stretch)
+     - 125 ns
+     - @@SETTLE_ROW@@
+     - A 1 to 2 mV tail through VBN and VBP after a dark read.
+   * - Pixels cut off at 10 nA (project stretch row)
+     - none
+     - @@CUTOFF_ROW@@
+     - Bias spread before trim; see section 7.
