@@ -2,20 +2,21 @@
 # Makefile    Build, benches, tests and sign-off of PIAQ
 # ============================================================================
 
-VENV    := build/venv
-PYTHON  := $(VENV)/bin/python
-SIGNOFF ?= signoff
-CORNER  ?= tt
-BENCH   ?= frame
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-QUAD_GDS := build/layout/piaq_quad.gds
+VENV       := build/venv
+PYTHON     := $(VENV)/bin/python
+SIGNOFF    ?= signoff
+CORNER     ?= tt
+BENCH      ?= frame
+CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+QUAD_GDS   := build/layout/piaq_quad.gds
+REFCAP_GDS := build/layout/piaq_refcap.gds
 
 export PYTHONPATH := $(CURDIR)
 
 .PHONY: all venv tables sizes cosim layout bench frame-plot plots plot-lin plot-wake plot-loop \
         crossings seq flow test signoff check clean
 
-all: venv tables cosim $(QUAD_GDS)
+all: venv tables cosim $(QUAD_GDS) $(REFCAP_GDS)
 
 include mk/cosim.mk
 
@@ -48,10 +49,13 @@ sizes: tables
 # Layout
 # ----------------------------------------------------------------------------
 # The GDS is built, never committed; the picture is committed.
-layout: $(QUAD_GDS) doc/plots/quad_layout.png
+layout: $(QUAD_GDS) $(REFCAP_GDS) doc/plots/quad_layout.png
 
 $(QUAD_GDS): layout/piaq_quad.py $(VENV)/installed
 	$(PYTHON) layout/piaq_quad.py $@
+
+$(REFCAP_GDS): layout/piaq_refcap.py layout/piaq_quad.py $(VENV)/installed
+	$(PYTHON) layout/piaq_refcap.py $@
 
 doc/plots/quad_layout.png: doc/plot_layout.py $(QUAD_GDS)
 	$(PYTHON) doc/plot_layout.py $(QUAD_GDS) $@

@@ -23,8 +23,7 @@ second reading of the plan, each with what the simulation showed.
 ==========
 
 The table gives each finding, its failing case, its severity, the fix and the
-bench row or test that covers it. A cover marked pending is listed in
-signoff/pending until it exists.
+bench row or test that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -94,7 +93,7 @@ signoff/pending until it exists.
      - Transfer budget centred on 1.00 V by the column feedback capacitors
        (near 0.238 and 0.952 pF), and a drain-charge term in the model.
      - frame_typical row; the frame bench prints each stage's gain;
-       model_agreement row (pending).
+       model_agreement row, whose model carries the drain-charge term.
    * - DR7
      - At slow and cold the PMOS follower needs about 1.0 V of VSG, leaving
        0.3 V for its current source at the top of a 1.2 V range. Its gain falls
@@ -385,9 +384,9 @@ ripple, and on its stability (no ringing at any corner).
        3.1 V, 100 mV more than VDD.
      - medium
      - 20 pF of cap_cmim decoupling on VRST at the column foot
-       (ip/piaq_refcap.sp), in the channel and in every transient quad and
-       column bench.
-     - device_stress row (missed by 15 to 17 mV, see the pending list);
+       (ip/piaq_refcap.sp, drawn as four units in one column's width), in
+       the channel and in every transient quad and column bench.
+     - device_stress row (missed by 15 to 18 mV, see the pending list);
        frame rows.
    * - DR32
      - The column buffer's power-down switch left the follower's drain

@@ -253,7 +253,7 @@ fast_hot and 45.3 mV at slow_cold, where the column amplifier's output rises
 joined to the injection drain, which falls by about 1 V, and the reset
 switches' gate capacitance pulls RST_N 8 to 14 mV below VSS for a few
 nanoseconds through the 1 kOhm driver. GN rises 5 mV above VDD in the same
-way during the column reads. The row is open.
+way during the column reads. The row stays open (1.29).
 
 1.24 Park level after a short sleep
 -----------------------------------
@@ -342,7 +342,8 @@ VSS. They are now held near VRST through 100 kOhm and 33 kOhm, as the dark
 pixels of a running array are; with 10 kOhm the wake bench's second
 operating point failed at slow_cold. VRST got its 0.86 pF of wire and 20 pF
 of cap_cmim decoupling at the column foot (ip/piaq_refcap.sp). The frame
-bench then gives 15.2 mV at slow_cold and 16.6 mV at tt past VDD, on GN
+bench then gives 15.2 mV at slow_cold, 16.6 mV at tt and 18.0 mV at
+fast_hot past VDD, on GN
 during the reads, where the output's steps couple through the column
 amplifier's gain switches into a line held at VDD through 1 kOhm.
 
