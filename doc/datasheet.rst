@@ -18,8 +18,8 @@ capacitor in high gain, or on 1.0 pF in low gain. A charge-sensitive column
 amplifier reads the four pixels in turn through a 72-quad column bus, and a
 PMOS source follower drives the 2 pF output bus. Between frames a switched
 mirror bias tree powers the quad and the column down, and the injection
-gates are parked on a held level so that the channel wakes within about
-1 us. A SystemVerilog sequencer running from a 40 MHz clock drives the
+gates are parked on a held level so that the detectors settle within about
+1 us of the wake, and within 2.1 us after the shortest sleep. A SystemVerilog sequencer running from a 40 MHz clock drives the
 frame.
 
 Every block is a hand-written ngspice subcircuit on the kit's devices. The
@@ -49,6 +49,7 @@ tree are simulated on the schematic.
                                               | CSAOUT                   |
                                    piaq_colbuf: PMOS follower, 35 uA --> OUT (2 pF bus)
   IBIAS (1 uA) --> piaq_bias: VBN, VBP held in power-down, VPARK pull-up
+  VRST ----------> piaq_refcap: 20 pF cap_cmim at the column foot
 
 The blocks are listed below with the file that holds each.
 
@@ -79,9 +80,12 @@ The blocks are listed below with the file that holds each.
    * - Bias tree
      - ip/piaq_bias.sp
      - switched mirrors for VBN and VBP, park level VPARK
+   * - Reset-level decoupling
+     - ip/piaq_refcap.sp
+     - 20 pF of cap_cmim on VRST at the column foot
    * - Channel
      - ip/piaq_channel.sp
-     - quad, column amplifier, buffer and bias tree
+     - quad, column amplifier, buffer, bias tree and decoupling
    * - Sequencer
      - rtl/piaq_sequencer.sv
      - frame sequencer, 40 MHz
@@ -146,9 +150,9 @@ The conditions below hold for every figure of section 4.
    * - Detector
      - current source with a 100 kOhm shunt and 1 pF
    * - Photocurrent, high gain
-     - 0 to 135 nA for the 1.2 V linear range at 2.5 us
+     - 0 to about 130 nA for 1.2 V of output at 2.5 us (9.0 mV/nA)
    * - Photocurrent, low gain
-     - 0 to 520 nA for the 1.2 V linear range at 2.5 us
+     - 0 to about 520 nA for 1.2 V of output at 2.5 us (2.3 mV/nA)
    * - Integration time
      - 2.5 us (a count of 100 clocks)
    * - Clock
@@ -273,14 +277,53 @@ reasons, and stretch rows gate nothing.
 
 .. include:: results.rst
 
-@@RESULTS_NOTES@@
+Every bench that holds the quad simulates the drawn quad's extraction and
+the extracted reset-level decoupling, with the column amplifier, buffer and
+bias tree on the schematic. The column's own benches (csa, settle) load the
+bus with one schematic pixel. The model row compares the model with the
+same chain, the sequencer rows come from the RTL in Icarus and from the
+routed sequencer. In the CI run of commit 4c9581a signoff/piaq.toml ended
+SIGNOFF OPEN, with only the device-stress row failing and listed in
+signoff/pending, and signoff/quad.toml ended SIGNOFF PASS. The planted
+faults of both configurations were all caught, as listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - bias_pd_polarity
+     - the VBP leg's power-down switch on PD instead of PD_N
+     - powerdown_current, 5450 nA at fast_hot
+   * - park_hold_polarity
+     - the park level's pass-gate switch on PD_N
+     - wake_up, 5.11 us at fast_hot
+   * - column_gain_polarity
+     - GN and GN_N swapped on the column's feedback switches, which moves the model's integrated output
+     - frame_typical, 0.247 V at tt
+   * - integrate_count_plus_one
+     - integration one clock long
+     - sequencer_bench, 3092 failed checks
+   * - detector_via (quad)
+     - the Via2 of the detector risers left out
+     - LVS of the drawn quad
+
+Five benches (wake, wake_long, wake_short, csa and frame) reached their
+operating point only through ngspice's transient fallback, which the
+sign-off notes. The wake and frame benches run an awake spell and a sleep
+before anything is measured, and the frame bench judges the frame after a
+real sleep. The csa bench's margins are taken about the point that the
+fallback reached, which was not checked further.
 
 5 Typical curves
 ================
 
 The curves below were drawn by the scripts named under each, from the runs
 that `make plots` starts (lin and loop at slow_cold, wake at every corner)
-@@PLOTS_RUN@@.
+on commit 0ce2782, whose circuits are those of the CI run; the
+reset-level decoupling was drawn after it, so these runs simulate its
+schematic. The frame comes from the CI run of commit 4c9581a.
 Every curve comes from the extracted quad with the column amplifier, buffer
 and bias tree on the schematic.
 
@@ -367,7 +410,29 @@ separate small-signal run that moves the drain and reads the detector
 current gives C_leak within 3 % of the equation. The table compares the
 equation, the model and the inj bench on the extracted quad.
 
-@@INJ_TABLE@@
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Loop equation
+     - Model
+     - inj bench (four pixels)
+   * - tt
+     - 0.99984
+     - 0.99252
+     - 0.99244 to 0.99256
+   * - slow_cold
+     - 0.99984
+     - 0.99384
+     - 0.99364 to 0.99368
+   * - fast_hot
+     - 0.99984
+     - 0.99008
+     - 0.99084 to 0.99092
+
+The model's figures are those of the model bench and the inj bench's
+those of the CI run of commit 4c9581a, on the extracted quad. At fast_hot the model loses about
+9 % more charge than the bench measures.
 
 6.2 Charge left on the drain and the chain
 ------------------------------------------
@@ -388,14 +453,44 @@ The model's integrated output at 100 nA in high gain is compared with the
 transistor chain at every corner below. Low gain (400 nA) is printed beside
 it and has no row.
 
-@@MODEL_TABLE@@
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model
+     - Transistors
+     - Error
+     - Low gain, model against transistors
+   * - tt
+     - 0.98512 V
+     - 0.98433 V
+     - 0.080 %
+     - 1.0106 against 1.0062 V, 0.43 %
+   * - slow_cold
+     - 0.89803 V
+     - 0.89713 V
+     - 0.100 %
+     - 0.9203 against 0.9147 V, 0.61 %
+   * - fast_hot
+     - 1.09122 V
+     - 1.09042 V
+     - 0.073 %
+     - 1.1216 against 1.1176 V, 0.36 %
+
+The figures are from the model bench in the CI run of commit 4c9581a. The amplifier gain A
+was 40,700 to 47,200, gm 1.28 to 1.51 uS and the charge left on the drain
+2.1 to 2.9 % over the corners.
 
 6.4 Noise
 ---------
 
 The model adds kT/C of the integration and feedback capacitors to the
 injection current's noise from .noise, weighted by the integration window.
-It is an estimate for the reasons given in section 12. @@NOISE@@
+It is an estimate for the reasons given in section 12. The model gives
+2.75 mV at tt, 2.21 mV at slow_cold and 3.33 mV at fast_hot, and the noise
+bench 2.82, 2.49 and 3.10 mV, of which kT/C is 0.26, 0.23 and 0.28 mV and
+the column 0.06 mV (the CI run of commit 4c9581a). The amplifier's noise across the detector
+dominates, so the stretch row of 300 uV is out of reach (section 13).
 
 7 Fixed pattern and the dead zone
 =================================
@@ -414,16 +509,74 @@ mismatch samples of the offset bench at tt, keeping the quad's common part
 (the mean of its four biases) apart from the pixel parts, and applies the
 model to each pixel. The table compares it with the transistor samples.
 
-@@SUBARRAY_TABLE@@
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Sub-array (model)
+     - 30 samples (extracted)
+   * - Bias sigma
+     - 1.14 mV
+     - 1.12 mV over 120 pixels, 1.00 mV for pixel 1
+   * - Output at 100 nA, sigma
+     - 113 mV, 11.2 % of the mean
+     - not run
+   * - Node swing at 100 nA, sigma
+     - 105 mV
+     - 103 mV
+   * - Share cut off at 10 nA
+     - 0.184
+     - 0.208 (25 of 120)
+   * - Share past 1.2 V of node swing at 100 nA
+     - 0.0074
+     - 0 of 120
+   * - Share past 1.2 V of output at 100 nA
+     - 0.039
+     - not run
+
+The model reads each transistor sample's own bias and predicts its node
+swing within 0.94 mV rms, and the same 25 pixels cut off. The samples'
+spread splits into a pixel part of 1.12 mV and a common part too small to
+resolve with 30 samples, so the quad's shared branch is no longer the main
+source. The record was written on commit 0ce2782, whose offset bench is
+that of the CI run.
 
 Returning the detector common a few millivolts below VREF makes every pixel
 inject that offset over 100 kOhm as well as its photocurrent, so fewer
 pixels are cut off, at the cost of a pedestal of about 99 mV for each
 millivolt and of range at full scale. The model gives the trade below.
 
-@@TRADE_TABLE@@
+.. list-table::
+   :header-rows: 1
 
-A return of 1 to 2 mV below VREF is the useful range without trim. The
+   * - Common below VREF
+     - Cut off at 10 nA
+     - Output past 1.2 V at 100 nA
+     - Pedestal
+   * - 0 mV
+     - 0.184
+     - 0.039
+     - 0
+   * - 1 mV
+     - 0.037
+     - 0.19
+     - 99 mV
+   * - 2 mV
+     - 0.003
+     - 0.50
+     - 199 mV
+   * - 3 mV
+     - 0.0003
+     - 0.81
+     - 298 mV
+   * - 5 mV
+     - 0
+     - 1.00
+     - 497 mV
+
+A return of 1 mV below VREF removes four fifths of the dead pixels for a
+pedestal of 0.1 V, which a user may take back from the range by a shorter
+integration. Beyond 2 mV the pedestal costs more range than the dead zone. The
 histogram shows the biases of the sub-array (model) and of the samples
 (extracted), with the level below which a pixel is cut off at 10 nA.
 
@@ -443,12 +596,38 @@ at a frame rate f is therefore
 
 The power-down current I_pd of the pd bench covers the quad, the column
 amplifier, the buffer and the bias tree, so the sleep term is an upper
-bound for the pixel stage. The table gives the figures of @@POWER_RUN@@
-at 30 frames a second, beside the published cell's pixel stage of 1 mW for
+bound for the pixel stage. The table gives the result at 30 frames a second, from the quad power of
+the CI run of commit 4c9581a (tt) and the power-down current of its pd bench (fast_hot) or of the
+pd bench at tt on commit 0ce2782, beside the published cell's pixel stage of 1 mW for
 128 by 128 pixels, 61 nW a pixel, which ran continuously (Low Power Design
 Orienting 384x288 Snapshot Infrared Readout Integrated Circuits, section 5).
 
-@@POWER_TABLE@@
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Active quad power
+     - Power-down current
+     - Pixel stage, average
+   * - tt, 3.3 V, 30 frames a second
+     - 13.7 uW
+     - 10.3 nA
+     - 9.2 nW a pixel
+   * - tt, 3.3 V, 60 frames a second
+     - 13.7 uW
+     - 10.3 nA
+     - 10.0 nW a pixel
+   * - fast_hot current at 3.6 V, tt active power, 30 frames a second
+     - 13.7 uW
+     - 14.0 nA
+     - 13.4 nW a pixel
+   * - published cell, 5 V, running continuously
+     - 1 mW for 16384 pixels
+     - none
+     - 61 nW a pixel
+
+The sleep current carries most of the average, so the duty cycle, not the
+active power, sets the pixel stage's share.
 
 The column amplifier and buffer draw about 90 uA while the channel is
 awake (pd bench, reset state), once for each column of 72 quads, and are
@@ -476,13 +655,36 @@ cmim units cover the quad above the transistors, one integration unit and
 three gain units for each pixel.
 
 The figures of `signoff run signoff/quad.toml` on the drawn quad are given
-below, from @@QUAD_RUN@@.
+below, from the CI run of commit 4c9581a unless the row names another.
 
-@@QUAD_TABLE@@
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Result
+   * - DRC, KLayout deck of the kit
+     - no violation in the quad or the decoupling
+   * - LVS, Magic and netgen
+     - quad: 86 devices and 22 ports match; decoupling: 4 devices and 2 ports match
+   * - Area
+     - quad 3600 um2, decoupling 14400 um2
+   * - Injection efficiency, 100 nA, high gain, extracted
+     - 0.99244 to 0.99256 at tt, 0.99364 to 0.99368 at slow_cold, 0.99084 to 0.99092 at fast_hot
+   * - Wiring capacitance of the quad (CI run of commit 8a6e3f3, same layout)
+     - 676 fF in all, 10.6 to 10.7 fF on each integration node, 15.1 to 15.6 fF on each gain node, 18.7 to 26.4 fF on the gate lines, 11.6 to 17.6 fF on the detector inputs
+   * - Planted fault, the Via2 of the detector risers left out
+     - caught by LVS
 
 The wiring on the integration node is 4.3 % of the 0.25 pF integration
 unit. It lowers the pixel's swing by as much, but the column amplifier reads
 the node's charge, so the frame output does not follow it.
+
+The reset-level decoupling at the column foot (layout/piaq_refcap.py) is
+four 5 pF cmim units stacked in one column's width, 60 by 240 um, with the
+bottom plates on one Metal5 sheet at VSS and the top plates joined on
+TopMetal1 at VRST. It is checked and extracted beside the quad in the same
+configuration, and the channel's benches simulate its extraction. The
+column amplifier, the buffer and the bias tree are not drawn.
 
 10 Sequencer
 ============
@@ -499,7 +701,33 @@ and counts unknown outputs afterwards. The kit's stock OpenROAD flow takes
 the sequencer to a routed layout at the slow and fast library corners with a
 5 % derate (piaq/flow_bench.py, flow/). The figures are given below.
 
-@@SEQ_TABLE@@
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Result
+     - Row
+   * - Failed checks, 16 frames, 140,287 checks
+     - 0
+     - sequencer_bench
+   * - Unknown outputs after reset, 25 resets
+     - 0
+     - sequencer_reset
+   * - Setup slack, slow and fast library corners, 5 % derate
+     - 18.52 ns and 19.31 ns at 40 MHz
+     - sequencer_setup
+   * - Hold slack, slow and fast library corners, 5 % derate
+     - 0.386 ns and 0.130 ns
+     - sequencer_hold
+   * - Routing violations
+     - 0
+     - sequencer_routing
+   * - Planted fault, integration one clock long
+     - 3092 failed checks
+     - caught by sequencer_bench
+
+The figures are from the CI run of commit 4c9581a. The worst setup path is the recovery check
+of the asynchronous reset.
 
 11 Changes from the published cell
 ==================================
@@ -599,20 +827,20 @@ analysis and three attempts show it out of reach.
      - Reason
    * - Device stress (project row)
      - VDD across any two terminals
-     - @@STRESS@@
+     - 18.0 mV past VDD at fast_hot (15.2 mV at slow_cold)
      - The column amplifier's output steps during the reads couple through
        its gain switches into GN, which the row driver holds at VDD through
        1 kOhm, for nanoseconds.
    * - Readout noise (stretch)
      - 300 uV
-     - @@NOISE_ROW@@
+     - 2485 to 3099 uV (estimate)
      - The amplifier's noise across the 100 kOhm detector; kT/C alone is
        261 uV.
    * - Column settling (stretch)
      - 125 ns
-     - @@SETTLE_ROW@@
+     - 107 to 159 ns (fast_hot, high gain worst)
      - A 1 to 2 mV tail through VBN and VBP after a dark read.
    * - Pixels cut off at 10 nA (project stretch row)
      - none
-     - @@CUTOFF_ROW@@
+     - 0.208 of the samples' pixels, 0.184 of a sub-array (model)
      - Bias spread before trim; see section 7.

@@ -15,9 +15,10 @@ so they are recorded here in the same form.
 
 The first cut was then simulated against the array it sits in, which gave
 the second round of section 3, and the park level that came out of it was
-reviewed on its own (section 4), where DR31 and DR32 came from the
-column's loads on the control lines and VRST. Section 5 holds the cases of a
-second reading of the plan, each with what the simulation showed.
+reviewed on its own (section 4). DR31 and DR32, at the end of that
+section, came from the frame bench once the column's loads were put on the
+control lines and VRST. Section 5 holds the cases of a second reading of
+the plan, each with what the simulation showed.
 
 2 Findings
 ==========

@@ -78,7 +78,7 @@ total (four times 0.238 pF), so the switched capacitor is 0.714 pF and both
 gains transfer 1.05.
 
 1.8 Column amplifier ringing in reset
-------------------------------------
+-------------------------------------
 
 Reset closes unity feedback onto the 1.44 pF bus, and with the high-gain
 compensation that loop had about 4 degrees of margin. The output rang and
@@ -113,7 +113,7 @@ carries the same start transient. With the first-cut column it gave 1.07 mV
 and 1.22 V in high gain, 1.03 mV of it at the integration node.
 
 1.11 Gain switch oxide in power-down
------------------------------------
+------------------------------------
 
 In power-down the first-stage output of the column amplifier floated up on
 leakage toward VDD, and the low-gain PMOS switch, whose gate sits at 0 V,
@@ -179,7 +179,7 @@ output bus still pulls VBP through the buffer's current source, 156 to
 191 ns.
 
 1.17 Park level under the column's gates
----------------------------------------
+----------------------------------------
 
 With the other 71 quads on VPARK as equivalent devices and their gates
 dark, the 3 nA replica of the first cut could not restore the line after
@@ -480,7 +480,7 @@ ngspice commands, and every run stopped with an invalid TSTOP. They are
 step_length and run_end.
 
 2.10 Noise bench operating point
--------------------------------
+--------------------------------
 
 The hold state isolates the integration nodes, and the operating point of the
 noise bench failed with a 10 TOhm shunt. A 1 TOhm shunt converges, and its

@@ -22,53 +22,52 @@ PIAQ is a quad-share buffered direct injection (QSBDI) pixel cell and its column
                                               | CSAOUT                   |
                                    piaq_colbuf: PMOS follower, 35 uA --> OUT (2 pF bus)
   IBIAS (1 uA) --> piaq_bias: VBN, VBP held in power-down, VPARK pull-up
+  VRST ----------> piaq_refcap: 20 pF cap_cmim at the column foot
 ```
 
 The datasheet, doc/datasheet.rst, gives the ports, operating conditions, frame timing, every figure with its source and run, the main curves, the model, the sub-array's fixed pattern, the power at a stated frame rate, the layout and what changed from the published cell.
 
 ## 2 Results
 
-The table gives every row of the specification and every project row with its limit, the worst figure over the corners and samples that the row runs, where that figure was found, the netlist it came from and the run that made it. Every bench that holds the quad simulates the drawn quad's extraction (section 4), with the column amplifier, buffer and bias tree on the schematic. The column's own benches load the bus with one schematic pixel. Rows not met stand in signoff/pending with their reasons, and stretch rows gate nothing. The table is written by doc/results_table.py from the run's spec table. The model, the sequencer's bench and flow and the datasheet are not built yet, so their rows are not measured.
+The table gives every row of the specification and every project row with its limit, the worst figure over the corners and samples that the row runs, where that figure was found, its source and the run that made it. Every bench that holds the quad simulates the drawn quad's extraction and the extracted reset-level decoupling, with the column amplifier, buffer and bias tree on the schematic. The column's own benches load the bus with one schematic pixel. The table is written by doc/results_table.py from the run's spec table. In that run signoff/piaq.toml ended SIGNOFF OPEN, with only the device-stress row failing and listed in signoff/pending, and signoff/quad.toml ended SIGNOFF PASS. Stretch rows gate nothing.
 
-| Row | Limit | Worst | Corner | Netlist | Status | Run |
+| Row | Limit | Worst | Corner | Source | Status | Run |
 |---|---|---|---|---|---|---|
-| Injection efficiency, 100 nA, high gain | at least 0.97  | 0.99084 | fast_hot | extracted quad, schematic column and bias | met | CI run of commit 8a6e3f3 |
-| Detector-bias spread before trim, sigma | at most 4 mV | 1.4524 mV | tt, sigma of 30 samples | extracted quad, schematic column and bias | met | CI run of commit 8a6e3f3 |
-| Wake-up to 1 mV of final detector bias, 100 nA | at most 3 us | 0.9628 us | fast_hot | extracted quad, schematic column and bias | met | CI run of commit 8a6e3f3 |
-| Linear output range, both gains | at least 1.2 V | 1.2866 V | slow_cold gn=0 | extracted quad, schematic column and bias | met | CI run of commit 8a6e3f3 |
-| INL over the linear range, both gains | at most 2.4 mV | 0.9909 mV | slow_cold gn=1 | extracted quad, schematic column and bias | met | CI run of commit 8a6e3f3 |
-| Active quad power, detector and bench currents excluded | at most 17 uW | 13.687 uW | tt | extracted quad, schematic column and bias | met | CI run of commit 8a6e3f3 |
-| Power-down current of quad and column | at most 20 nA | 12.452 nA | fast_hot | extracted quad, schematic column and bias | met | CI run of commit 8a6e3f3 |
-| Integrated output, model against transistors | at most 1 % | not measured | - | none | not measured | CI run of commit 8a6e3f3 |
-| Shared amplifier DC gain | at least 46 dB | 92.184 dB | slow_cold | extracted quad, schematic column and bias | met | CI run of commit 8a6e3f3 |
-| Injection loop phase margin, 10 nA and 100 nA | at least 45 deg | 73.004 deg | slow_cold iph=1e-07 | extracted quad, schematic column and bias | met | CI run of commit 8a6e3f3 |
-| Column amplifier phase margin, both gains | at least 45 deg | 59.867 deg | fast_hot gn=1 | schematic column | met | CI run of commit 8a6e3f3 |
-| Sequenced frame, output scaled to 100 nA, high gain | at least 0.95, at most 1.05 V | 0.97872 V | tt | extracted quad, schematic column and bias | met | CI run of commit 8a6e3f3 |
-| Sequenced frame over corners, output scaled to 100 nA | at least 0.85, at most 1.15 V | 0.88893 V | slow_cold | extracted quad, schematic column and bias | met | CI run of commit 8a6e3f3 |
-| Self-checking sequencer bench, failed checks | at most 0  | not measured | - | none | not measured | CI run of commit 8a6e3f3 |
-| Outputs unknown after reset in Icarus | at most 0  | not measured | - | none | not measured | CI run of commit 8a6e3f3 |
-| Sequencer setup slack, slow corner | at least 0 ns | not measured | - | none | not measured | CI run of commit 8a6e3f3 |
-| Sequencer hold slack, fast corner | at least 0 ns | not measured | - | none | not measured | CI run of commit 8a6e3f3 |
-| Sequencer routing violations | at most 0  | not measured | - | none | not measured | CI run of commit 8a6e3f3 |
-| Readout noise, estimate from .noise and kT/C | at most 300 uV | 3099.4 uV | fast_hot | extracted quad, schematic column and bias | missed (stretch) | CI run of commit 8a6e3f3 |
-| Column settling to 1 mV, both gains | at most 125 ns | 159.31 ns | fast_hot gn=1 | schematic column | missed (stretch) | CI run of commit 8a6e3f3 |
-| Share of pixels cut off at 10 nA, before trim | at most 0  | 0.26667 | tt, mean of 30 samples | extracted quad, schematic column and bias | missed (stretch) | CI run of commit 8a6e3f3 |
-| Share of pixels past 1.2 V at 100 nA, before trim | at most 0  | 0.0083333 | tt, mean of 30 samples | extracted quad, schematic column and bias | missed (stretch) | CI run of commit 8a6e3f3 |
-| VDD less the largest voltage across two terminals of any device | at least 0 mV | -45.28 mV | slow_cold | extracted quad, schematic column and bias | missed | CI run of commit 8a6e3f3 |
-| Wake-up into 100 nA after dark frames, one pixel cut off, column half dark | at most 3 us | 0.9426 us | fast_hot | extracted quad, schematic column and bias | met | CI run of commit 8a6e3f3 |
-| Wake-up into 100 nA after a 480 nA low-gain frame, column bright | at most 3 us | 0.9589 us | fast_hot | extracted quad, schematic column and bias | met | CI run of commit 8a6e3f3 |
-| Wake-up after a 30 ms sleep, 100 nA, column dark | at most 3 us | 1.2607 us | slow_cold | extracted quad, schematic column and bias | met | CI run of commit 8a6e3f3 |
-| Wake-up after the sequencer's shortest sleep of 10 us, 100 nA, column dark | at most 3 us | 2.1093 us | slow_cold | extracted quad, schematic column and bias | met | CI run of commit 8a6e3f3 |
+| Injection efficiency, 100 nA, high gain | at least 0.97 | 0.99084 | fast_hot | extracted quad, schematic column and bias | met | CI run of commit 4c9581a |
+| Detector-bias spread before trim, sigma | at most 4 mV | 1.0043 mV | tt, sigma of 30 samples | extracted quad, schematic column and bias | met | CI run of commit 4c9581a |
+| Wake-up to 1 mV of final detector bias, 100 nA | at most 3 us | 0.9634 us | fast_hot | extracted quad, schematic column and bias | met | CI run of commit 4c9581a |
+| Linear output range, both gains | at least 1.2 V | 1.2833 V | slow_cold gn=0 | extracted quad, schematic column and bias | met | CI run of commit 4c9581a |
+| INL over the linear range, both gains | at most 2.4 mV | 0.9301 mV | slow_cold gn=1 | extracted quad, schematic column and bias | met | CI run of commit 4c9581a |
+| Active quad power, detector and bench currents excluded | at most 17 uW | 13.687 uW | tt | extracted quad, schematic column and bias | met | CI run of commit 4c9581a |
+| Power-down current of quad and column | at most 20 nA | 14.049 nA | fast_hot | extracted quad, schematic column and bias | met | CI run of commit 4c9581a |
+| Integrated output, model against transistors | at most 1 % | 0.099825 % | slow_cold | model against the extracted quad, schematic column and bias | met | CI run of commit 4c9581a |
+| Shared amplifier DC gain | at least 46 dB | 92.184 dB | slow_cold | extracted quad, schematic column and bias | met | CI run of commit 4c9581a |
+| Injection loop phase margin, 10 nA and 100 nA | at least 45 deg | 73.004 deg | slow_cold iph=1e-07 | extracted quad, schematic column and bias | met | CI run of commit 4c9581a |
+| Column amplifier phase margin, both gains | at least 45 deg | 59.867 deg | fast_hot gn=1 | schematic column | met | CI run of commit 4c9581a |
+| Sequenced frame, output scaled to 100 nA, high gain | at least 0.95, at most 1.05 V | 0.97937 V | tt | extracted quad, schematic column and bias | met | CI run of commit 4c9581a |
+| Sequenced frame over corners, output scaled to 100 nA | at least 0.85, at most 1.15 V | 0.88947 V | slow_cold | extracted quad, schematic column and bias | met | CI run of commit 4c9581a |
+| Self-checking sequencer bench, failed checks | at most 0 | 0 | tt | RTL in Icarus | met | CI run of commit 4c9581a |
+| Outputs unknown after reset in Icarus | at most 0 | 0 | tt | RTL in Icarus | met | CI run of commit 4c9581a |
+| Sequencer setup slack, slow corner | at least 0 ns | 18.522 ns | tt | routed sequencer, OpenROAD | met | CI run of commit 4c9581a |
+| Sequencer hold slack, fast corner | at least 0 ns | 0.1295 ns | tt | routed sequencer, OpenROAD | met | CI run of commit 4c9581a |
+| Sequencer routing violations | at most 0 | 0 | tt | routed sequencer, OpenROAD | met | CI run of commit 4c9581a |
+| Readout noise, estimate from .noise and kT/C | at most 300 uV | 3099.4 uV | fast_hot | extracted quad, schematic column and bias | missed (stretch) | CI run of commit 4c9581a |
+| Column settling to 1 mV, both gains | at most 125 ns | 159.27 ns | fast_hot gn=1 | schematic column | missed (stretch) | CI run of commit 4c9581a |
+| Share of pixels cut off at 10 nA, before trim | at most 0 | 0.20833 | tt, mean of 30 samples | extracted quad, schematic column and bias | missed (stretch) | CI run of commit 4c9581a |
+| Share of pixels past 1.2 V at 100 nA, before trim | at most 0 | 0 | tt, mean of 30 samples | extracted quad, schematic column and bias | met (stretch) | CI run of commit 4c9581a |
+| VDD less the largest voltage across two terminals of any device | at least 0 mV | -18 mV | fast_hot | extracted quad, schematic column and bias | missed | CI run of commit 4c9581a |
+| Wake-up into 100 nA after dark frames, one pixel cut off, column half dark | at most 3 us | 0.9444 us | fast_hot | extracted quad, schematic column and bias | met | CI run of commit 4c9581a |
+| Wake-up into 100 nA after a 480 nA low-gain frame, column bright | at most 3 us | 0.96 us | fast_hot | extracted quad, schematic column and bias | met | CI run of commit 4c9581a |
+| Wake-up after a 30 ms sleep, 100 nA, column dark | at most 3 us | 1.2607 us | slow_cold | extracted quad, schematic column and bias | met | CI run of commit 4c9581a |
+| Wake-up after the sequencer's shortest sleep of 10 us, 100 nA, column dark | at most 3 us | 2.1188 us | slow_cold | extracted quad, schematic column and bias | met | CI run of commit 4c9581a |
 
-The drawn quad alone (signoff/quad.toml) was signed off in the same run with SIGNOFF PASS: no DRC violation, LVS matched, and injection efficiency of 0.99244 to 0.99256 at tt, 0.99360 to 0.99372 at slow_cold and 0.99084 to 0.99096 at fast_hot on the extraction. The awake channel draws 90.6 uA from VDD at fast_hot in the reset state (pd bench, same run), which no row bounds.
+The rows left open are in signoff/pending, each with its best figure and the attempts, recorded in the design failures record (doc/failures.rst), that show it out of reach: the device-stress row (15 to 18 mV past VDD for nanoseconds, when the column amplifier's output steps couple into GN held at VDD through its 1 kOhm row driver), and the stretch rows for noise (the amplifier's noise across the 100 kOhm detector), settling and the pixels cut off before trim. The model predicts that 18 % of a 192 by 144 sub-array's pixels are cut off at 10 nA before trim, and that a detector common returned 1 mV below VREF cuts that to 4 % for a 0.1 V pedestal (doc/subarray.rst).
 
-The device-stress row is missed by 33 to 45 mV. The largest voltage across a device exceeds VDD only for nanoseconds, when capacitive kicks carry the column amplifier's output past VDD at sleep entry and GN, GN_N and INT_N past the rails through the benches' 1 kOhm row drivers. The bias spread row takes pixel 1 of each sample, and over all 120 pixels of the 30 samples the spread is 1.33 mV in the same run. Before trim, 32 of those 120 pixels are cut off at 10 nA and 1 passes 1.2 V at 100 nA.
-
-The judged frame of that run at tt is below (extracted quad). It follows 104 us of sleep and a 3 us wake. The gates come out of sleep above their working level, so every detector rises a few millivolts at release and settles within about 1 us, and the four pixels (100, 90, 80 and 70 nA) read 0.979 to 0.987 V scaled to 100 nA. The first frame after power-up, printed beside it, read 0.984 to 0.991 V.
+The judged frame of that run at tt is below. It follows 104 us of sleep and a 3 us wake, and the four pixels (100, 90, 80 and 70 nA) read 0.979 to 0.987 V scaled to 100 nA.
 
 ![Frame at tt](doc/plots/frame_tt.png)
 
-CI (`.ci/run` on a clean clone with an empty HOME) took 800 s of wall time on 8 cores for commit 8a6e3f3.
+CI (`.ci/run` on a clean clone with an empty HOME) took 24 minutes of wall time on 8 cores for commit 4c9581a.
 
 ## 3 Setting up
 
@@ -82,7 +81,7 @@ The tests and the whole sign-off, the command that CI runs:
 
     make check
 
-`make layout` draws the quad into build/layout/piaq_quad.gds and redraws its picture, doc/plots/quad_layout.png. `make tables` writes the gm/ID tables, `make sizes` prints every block's first-cut sizes from them, `make cosim` builds the sequencer for d_cosim, and `make bench BENCH=lin CORNER=slow_cold` runs one bench at one corner. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI, for the record in doc/crossings.rst. `make plots` reruns the lin, wake and loop benches and redraws the datasheet's curves, `make subarray` writes the sub-array record (doc/subarray.rst) and its histogram, and `make seq` and `make flow` run the sequencer's testbench and its OpenROAD flow by hand. `.ci/run` installs the Debian packages that the build uses (make, patch, rsync) and runs `make check`.
+`make layout` draws the quad and the reset-level decoupling into build/layout/ and redraws the quad's picture, doc/plots/quad_layout.png. `make tables` writes the gm/ID tables, `make sizes` prints every block's first-cut sizes from them, `make cosim` builds the sequencer for d_cosim, and `make bench BENCH=lin CORNER=slow_cold` runs one bench at one corner. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI, for the record in doc/crossings.rst. `make plots` reruns the lin, wake and loop benches and redraws the datasheet's curves, `make subarray` writes the sub-array record (doc/subarray.rst) and its histogram, and `make seq` and `make flow` run the sequencer's testbench and its OpenROAD flow by hand. `.ci/run` installs the Debian packages that the build uses (make, patch, rsync) and runs `make check`.
 
 ## 4 Repository
 
