@@ -998,14 +998,17 @@ def build():
     return q
 
 
-def main(target):
-    q = build()
-    library = gdstk.Library("piaq_quad", unit=1e-6, precision=1e-9)
-    for cell in q.place_cells():
+def write_gds(top, pcells, target):
+    library = gdstk.Library(top.name, unit=1e-6, precision=1e-9)
+    for cell in pcells + [top]:
         library.add(cell)
-    library.add(q.cell)
     os.makedirs(os.path.dirname(os.path.abspath(target)), exist_ok=True)
     library.write_gds(target)
+
+
+def main(target):
+    q = build()
+    write_gds(q.cell, q.place_cells(), target)
 
 
 if __name__ == "__main__":

@@ -10,7 +10,7 @@ import sys
 import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from piaq_quad import BOUNDARY, METAL, PIN, TEXT, Kit, snap  # noqa: E402
+from piaq_quad import BOUNDARY, METAL, PIN, TEXT, Kit, snap, write_gds  # noqa: E402
 
 UNIT  = 57.7            # one 5 pF cmim square
 PITCH = 60.0            # one column wide, four units stacked
@@ -47,13 +47,7 @@ def build():
 
 
 def main(target):
-    cell, pcells = build()
-    library = gdstk.Library("piaq_refcap", unit=1e-6, precision=1e-9)
-    for pcell in pcells:
-        library.add(pcell)
-    library.add(cell)
-    os.makedirs(os.path.dirname(os.path.abspath(target)), exist_ok=True)
-    library.write_gds(target)
+    write_gds(*build(), target)
 
 
 if __name__ == "__main__":

@@ -20,6 +20,7 @@ from pathlib import Path
 from piaq.waveform import MeasurementError
 
 RTL = ["rtl/piaq_sequencer.sv"]
+VERIF = "verif"
 
 # top: (sources, counts that its log must print, counts that must not be zero)
 BENCHES = {
@@ -53,7 +54,8 @@ def compile_bench(top, sources, folder):
         raise MeasurementError(f"missing source {', '.join(missing)} (run from the project's root)")
     output = Path(folder) / f"{top}.vvp"
     output.unlink(missing_ok=True)
-    result = subprocess.run([tool("iverilog"), "-g2012", "-Wall", "-s", top, "-o", str(output)] + sources,
+    result = subprocess.run([tool("iverilog"), "-g2012", "-Wall", "-I", VERIF, "-s", top, "-o", str(output)]
+                            + sources,
                             capture_output=True, text=True)
     log = result.stdout + result.stderr
     (Path(folder) / f"{top}.compile.log").write_text(log)

@@ -28,14 +28,7 @@ module piaq_sequencer_ref (
     // Sequence in clocks of 25 ns
     // ------------------------------------------------------------------------
 
-    localparam int PARK_CLOCKS       = 400;
-    localparam int MIN_SLEEP_CLOCKS  = 400;
-    localparam int WAKE_CLOCKS       = 120;
-    localparam int FIRST_WAKE_CLOCKS = 400;
-    localparam int RESET_CLOCKS      = 20;
-    localparam int HOLD_CLOCKS       = 4;
-    localparam int CRST_CLOCKS       = 4;
-    localparam int SEL_CLOCKS        = 5;
+    `include "piaq_sequencer_plan.svh"
 
     // ------------------------------------------------------------------------
     // Progress, read by the testbench's stimulus

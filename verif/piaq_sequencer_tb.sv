@@ -17,14 +17,7 @@ module piaq_sequencer_tb;
     localparam int  MAX_CLOCKS     = 400000;
     localparam int  SHOWN_FAILURES = 30;
 
-    localparam int  PARK_CLOCKS       = 400;
-    localparam int  MIN_SLEEP_CLOCKS  = 400;
-    localparam int  WAKE_CLOCKS       = 120;
-    localparam int  FIRST_WAKE_CLOCKS = 400;
-    localparam int  RESET_CLOCKS      = 20;
-    localparam int  HOLD_CLOCKS       = 4;
-    localparam int  CRST_CLOCKS       = 4;
-    localparam int  SEL_CLOCKS        = 5;
+    `include "piaq_sequencer_plan.svh"
 
     // ------------------------------------------------------------------------
     // Design and reference
