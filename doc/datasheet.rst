@@ -22,7 +22,8 @@ gates are parked on a held level so that the detectors settle within about
 1 us of the wake, and within 2.1 us after the shortest sleep. A SystemVerilog sequencer running from a 40 MHz clock drives the
 frame.
 
-Every block is a hand-written ngspice subcircuit on the kit's devices. The
+Section 4 gives every figure with its source and run. Every block is a
+hand-written ngspice subcircuit on the kit's devices. The
 quad is drawn and extracted, and every channel bench that holds it
 simulates its extraction. The column amplifier, the buffer and the bias
 tree are simulated on the schematic.
@@ -150,9 +151,11 @@ The conditions below hold for every figure of section 4.
    * - Detector
      - current source with a 100 kOhm shunt and 1 pF
    * - Photocurrent, high gain
-     - 0 to about 130 nA for 1.2 V of output at 2.5 us (9.0 mV/nA)
+     - 0 to about 130 nA for 1.2 V of output at 2.5 us (9.0 mV/nA, lin
+       bench at slow_cold, section 5.1)
    * - Photocurrent, low gain
-     - 0 to about 520 nA for 1.2 V of output at 2.5 us (2.3 mV/nA)
+     - 0 to about 520 nA for 1.2 V of output at 2.5 us (2.3 mV/nA, lin
+       bench at slow_cold, section 5.1)
    * - Integration time
      - 2.5 us (a count of 100 clocks)
    * - Clock
@@ -389,7 +392,8 @@ amplifier gain A, the injection transconductance gm and the detector's
    \eta_{loop} = \frac{A\, g_m R_d}{1 + A\, g_m R_d}
 
 With A near 45,000 and gm near 1.4 uS at tt it gives 0.9998, while the inj
-bench measures 0.992. The equation holds only while the drain stands still.
+bench measures 0.992 on the extracted quad (model bench and inj bench in
+the CI run of commit 4c9581a). The equation holds only while the drain stands still.
 During integration the drain falls about 1 V, and the loop must move the
 injection gate with it. The gate line (C_gt, 0.35 pF with its compensation)
 must rise by gds/gm of the drain's fall, and the drain pulls the line down
@@ -440,7 +444,7 @@ those of the CI run of commit 4c9581a, on the extracted quad. At fast_hot the mo
 At hold the integrate switch opens and the drain returns to VRST, lifting
 the integration node through their coupling, so the column reads the
 node's capacitance less that coupling. About 2.5 % of the charge stays
-behind at tt. The column amplifier moves the node's charge onto its 0.246 pF
+behind at tt (model bench, extracted quad). The column amplifier moves the node's charge onto its 0.246 pF
 feedback unit (four units in low gain), and the buffer follows with a gain
 near 0.999. The column's and buffer's transfers are taken at the frame's two
 reads, so the model holds no nonlinearity between them; the lin bench
@@ -629,9 +633,9 @@ Orienting 384x288 Snapshot Infrared Readout Integrated Circuits, section 5).
 The sleep current carries most of the average, so the duty cycle, not the
 active power, sets the pixel stage's share.
 
-The column amplifier and buffer draw about 90 uA while the channel is
-awake (pd bench, reset state), once for each column of 72 quads, and are
-not part of the pixel stage.
+The column amplifier and buffer draw 90.6 uA at fast_hot while the channel
+is awake (pd bench in the reset state, schematic column, the CI run of commit 4c9581a), once
+for each column of 72 quads, and are not part of the pixel stage.
 
 9 Layout
 ========
@@ -762,7 +766,8 @@ Infrared Readout Integrated Circuits, section 3), which ran from 5 V in a
        linear and sit above the amplifier, so they take no transistor area.
    * - Amplifier
      - simple differential pair, gain above 100
-     - cascoded inputs and loads, about 92 dB
+     - cascoded inputs and loads, 92.2 dB or more (amp row, extracted
+       quad)
      - The injection drain falls by 1 V during the window, and the gate line
        must follow it without input error.
    * - Power-down
@@ -800,6 +805,12 @@ The following are not simulated:
 * the row drivers themselves, which every bench represents by 1 kOhm with
   2 ns edges, and the reference buffers of VREF, VRST and VCM, which are
   1 kOhm sources
+* the other columns' loads on the lines that run along a row (SEL1 to SEL4)
+  and on the global controls; each bench's 1 kOhm driver stands for the
+  share of a driver that serves this column, which carries the column's
+  other quads as lumped kit devices on PD, PD_N, RST_N, INT, INT_N, GN,
+  GN_N, VRST, VPARK and VBN and only the quad's own switches on SEL1 to
+  SEL4
 * the other columns, the output multiplexer and the chip's output driver;
   the column's other 71 quads are lumped kit devices on the shared lines
   (array include), with their pixels dark, bright or half and half
@@ -814,7 +825,8 @@ The following are not simulated:
 13 Open items
 =============
 
-The rows below are not met. Each stands in signoff/pending with its best
+The rows below are not met in the CI run of commit 4c9581a, on the extracted quad with the
+column on the schematic. Each stands in signoff/pending with its best
 figure and the attempts recorded in the design failures record, where
 analysis and three attempts show it out of reach.
 

@@ -597,3 +597,43 @@ The patch of the park-level fault carried the coupling capacitor's line as
 context, and doubling that capacitor made the patch fail to apply, which
 the fault check reports as an error. The patch was regenerated against the
 final netlist.
+
+2.24 Undrawn cell in the drawn configuration
+--------------------------------------------
+
+Once the inj bench held the reset-level decoupling, the quad's own
+configuration, of kind analog, failed its injection row in CI: first as an
+unknown subcircuit, then, with the cell listed as schematic only, because a
+row of a drawn configuration may not rest on an undrawn cell. The
+decoupling was drawn (layout/piaq_refcap.py) and is checked and extracted
+beside the quad.
+
+2.25 Mismatch draws moved by bench devices
+------------------------------------------
+
+Adding the lumped switches of the control-line load to the offset bench
+changed the order in which ngspice draws the devices' mismatch, so the 30
+fixed-seed samples became a new draw. The bias spread of pixel 1 moved from
+1.45 to 1.00 mV and the cut-off count from 32 to 25 of 120 with no change to
+the quad. Figures before and after that change are not compared as a design
+result.
+
+2.26 Model decks behind the array load
+--------------------------------------
+
+The model's block decks were written against the array include before the
+control-line load and the decoupling were added, so the model's pixel and
+quad runs lacked both while its transistor chain had them. The decks now
+instantiate the same loads as the channel benches, and the agreement moved
+from 0.004 % to 0.08 % at tt.
+
+2.27 PD line without the column's switches
+------------------------------------------
+
+The array include tied the other quads' amplifier load switches to VDD as
+if always off, so PD carried only the stand-in switches, and neither PD nor
+PD_N had its 4.3 mm of wire. The switches now take their gates from PD,
+the 71 mirror-gate holds are lumped on PD, and both lines carry their wire.
+Wake-up at slow_cold moved from 0.96 to 0.90 us and the power-down current
+at fast_hot from 14.05 to 14.29 nA.
+

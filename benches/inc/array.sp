@@ -44,8 +44,8 @@ Cvbn   VBN     VSS       0.86p
 * ----------------------------------------------------------------------------
 * Two halves of 142 gates, each dark or bright as the share sets. Each gate
 * carries its injection device with the drain settled to the source, its MOS
-* compensation capacitor, the drains of its amplifier branch and 8 fF of
-* wire. The line adds 4.3 mm of wire.
+* compensation capacitor, the drains of its amplifier branch, its load
+* switch, whose gate is on PD, and 8 fF of wire. The line adds 4.3 mm of wire.
 XMKA   gate_a  PD_N      VPARK     supply  sg13_hv_pmos w=85.2u l=0.6u ng=1 ad=29p   as=29p   pd=267u  ps=267u  $ 142 park switches of 0.6u
 XMKB   gate_b  PD_N      VPARK     supply  sg13_hv_pmos w=85.2u l=0.6u ng=1 ad=29p   as=29p   pd=267u  ps=267u
 XMJA   detector gate_a   detector  VSS     sg13_hv_nmos w=284u  l=10u  ng=1 ad=96.6p as=96.6p pd=664u  ps=664u  $ 142 injection devices of 2u
@@ -54,11 +54,17 @@ XMCA   VSS     gate_a    VSS       VSS     sg13_hv_nmos w=1136u l=8u   ng=1 ad=3
 XMCB   VSS     gate_b    VSS       VSS     sg13_hv_nmos w=1136u l=8u   ng=1 ad=386p  as=386p  pd=2369u ps=2369u
 XMQA   gate_a  VSS       VSS       VSS     sg13_hv_nmos w=568u  l=1u   ng=1 ad=193p  as=0     pd=1232u ps=0     $ 142 cascode drains, off
 XMQB   gate_b  VSS       VSS       VSS     sg13_hv_nmos w=568u  l=1u   ng=1 ad=193p  as=0     pd=1232u ps=0
-XMUA   gate_a  supply    supply    supply  sg13_hv_pmos w=85.2u l=1u   ng=1 ad=29p   as=0     pd=267u  ps=0     $ 142 cut-switch drains, off
-XMUB   gate_b  supply    supply    supply  sg13_hv_pmos w=85.2u l=1u   ng=1 ad=29p   as=0     pd=267u  ps=0
+XMUA   gate_a  PD        gate_a    supply  sg13_hv_pmos w=85.2u l=1u   ng=1 ad=29p   as=0     pd=267u  ps=0     $ 142 load switches of 0.6u on PD
+XMUB   gate_b  PD        gate_b    supply  sg13_hv_pmos w=85.2u l=1u   ng=1 ad=29p   as=0     pd=267u  ps=0
 Cwa    gate_a  VSS       1.14p
 Cwb    gate_b  VSS       1.14p
 Cvpark VPARK   VSS       0.86p
+
+* The 71 mirror-gate holds, whose channels sit within a diode drop of VDD,
+* and the 4.3 mm of the PD and PD_N lines.
+XMHA   supply  PD        supply    supply  sg13_hv_pmos w=21.3u l=5u   ng=1 ad=7.24p as=7.24p pd=43.3u  ps=43.3u
+Cpd    PD      VSS       0.86p
+Cpd_n  PD_N    VSS       0.86p
 
 * ----------------------------------------------------------------------------
 * Stand-in for the other quads' amplifiers

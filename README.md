@@ -61,7 +61,7 @@ The table gives every row of the specification and every project row with its li
 | Wake-up after a 30 ms sleep, 100 nA, column dark | at most 3 us | 1.2607 us | slow_cold | extracted quad, schematic column and bias | met | CI run of commit 4c9581a |
 | Wake-up after the sequencer's shortest sleep of 10 us, 100 nA, column dark | at most 3 us | 2.1188 us | slow_cold | extracted quad, schematic column and bias | met | CI run of commit 4c9581a |
 
-The rows left open are in signoff/pending, each with its best figure and the attempts, recorded in the design failures record (doc/failures.rst), that show it out of reach: the device-stress row (15 to 18 mV past VDD for nanoseconds, when the column amplifier's output steps couple into GN held at VDD through its 1 kOhm row driver), and the stretch rows for noise (the amplifier's noise across the 100 kOhm detector), settling and the pixels cut off before trim. The model predicts that 18 % of a 192 by 144 sub-array's pixels are cut off at 10 nA before trim, and that a detector common returned 1 mV below VREF cuts that to 4 % for a 0.1 V pedestal (doc/subarray.rst).
+The rows left open are in signoff/pending, each with its best figure and the attempts, recorded in the design failures record (doc/failures.rst), that show it out of reach: the device-stress row (15 to 18 mV past VDD for nanoseconds, when the column amplifier's output steps couple into GN held at VDD through its 1 kOhm row driver), and the stretch rows for noise (the amplifier's noise across the 100 kOhm detector), settling and the pixels cut off before trim. The model, with its parameters and the 30 mismatch samples from the extracted quad at tt, predicts that 18 % of a 192 by 144 sub-array's pixels are cut off at 10 nA before trim, and that a detector common returned 1 mV below VREF cuts that to 4 % for a 0.1 V pedestal (sub-array record, doc/subarray.rst, from `make subarray` on commit 0ce2782).
 
 The judged frame of that run at tt is below. It follows 104 us of sleep and a 3 us wake, and the four pixels (100, 90, 80 and 70 nA) read 0.979 to 0.987 V scaled to 100 nA.
 
