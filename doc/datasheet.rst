@@ -19,14 +19,14 @@ amplifier reads the four pixels in turn through a 72-quad column bus, and a
 PMOS source follower drives the 2 pF output bus. Between frames a switched
 mirror bias tree powers the quad and the column down, and the injection
 gates are parked on a held level so that the detectors settle within about
-1 us of the wake, and within 2.1 us after the shortest sleep. A SystemVerilog sequencer running from a 40 MHz clock drives the
-frame.
+1 us of the wake, and within 2.1 us after the shortest sleep. A
+SystemVerilog sequencer running from a 40 MHz clock drives the frame.
 
-Section 4 gives every figure with its source and run. Every block is a
-hand-written ngspice subcircuit on the kit's devices. The
-quad is drawn and extracted, and every channel bench that holds it
-simulates its extraction. The column amplifier, the buffer and the bias
-tree are simulated on the schematic.
+Every block is a hand-written ngspice subcircuit on the kit's devices. The
+quad and the column's reset-level decoupling are drawn and extracted, and
+every channel bench that holds them simulates their extraction. The column
+amplifier, the buffer and the bias tree are simulated on the schematic.
+Section 4 gives every figure with its source and run.
 
 1.1 Block diagram
 -----------------
@@ -285,7 +285,7 @@ the extracted reset-level decoupling, with the column amplifier, buffer and
 bias tree on the schematic. The column's own benches (csa, settle) load the
 bus with one schematic pixel. The model row compares the model with the
 same chain, the sequencer rows come from the RTL in Icarus and from the
-routed sequencer. In the CI run of commit 4c9581a signoff/piaq.toml ended
+routed sequencer. In the CI run of commit 170e4a1 signoff/piaq.toml ended
 SIGNOFF OPEN, with only the device-stress row failing and listed in
 signoff/pending, and signoff/quad.toml ended SIGNOFF PASS. The planted
 faults of both configurations were all caught, as listed below.
@@ -301,7 +301,7 @@ faults of both configurations were all caught, as listed below.
      - powerdown_current, 5450 nA at fast_hot
    * - park_hold_polarity
      - the park level's pass-gate switch on PD_N
-     - wake_up, 5.11 us at fast_hot
+     - wake_up, 5.12 us at fast_hot
    * - column_gain_polarity
      - GN and GN_N swapped on the column's feedback switches, which moves the model's integrated output
      - frame_typical, 0.247 V at tt
@@ -324,9 +324,7 @@ fallback reached, which was not checked further.
 
 The curves below were drawn by the scripts named under each, from the runs
 that `make plots` starts (lin and loop at slow_cold, wake at every corner)
-on commit 0ce2782, whose circuits are those of the CI run; the
-reset-level decoupling was drawn after it, so these runs simulate its
-schematic. The frame comes from the CI run of commit 4c9581a.
+on commit 170e4a1, the commit of the CI run. The frame comes from the CI run of commit 170e4a1.
 Every curve comes from the extracted quad with the column amplifier, buffer
 and bias tree on the schematic.
 
@@ -393,7 +391,7 @@ amplifier gain A, the injection transconductance gm and the detector's
 
 With A near 45,000 and gm near 1.4 uS at tt it gives 0.9998, while the inj
 bench measures 0.992 on the extracted quad (model bench and inj bench in
-the CI run of commit 4c9581a). The equation holds only while the drain stands still.
+the CI run of commit 170e4a1). The equation holds only while the drain stands still.
 During integration the drain falls about 1 V, and the loop must move the
 injection gate with it. The gate line (C_gt, 0.35 pF with its compensation)
 must rise by gds/gm of the drain's fall, and the drain pulls the line down
@@ -435,7 +433,7 @@ equation, the model and the inj bench on the extracted quad.
      - 0.99084 to 0.99092
 
 The model's figures are those of the model bench and the inj bench's
-those of the CI run of commit 4c9581a, on the extracted quad. At fast_hot the model loses about
+those of the CI run of commit 170e4a1, on the extracted quad. At fast_hot the model loses about
 9 % more charge than the bench measures.
 
 6.2 Charge left on the drain and the chain
@@ -476,12 +474,12 @@ it and has no row.
      - 0.100 %
      - 0.9203 against 0.9147 V, 0.61 %
    * - fast_hot
-     - 1.09122 V
-     - 1.09042 V
-     - 0.073 %
+     - 1.09116 V
+     - 1.09043 V
+     - 0.067 %
      - 1.1216 against 1.1176 V, 0.36 %
 
-The figures are from the model bench in the CI run of commit 4c9581a. The amplifier gain A
+The figures are from the model bench in the CI run of commit 170e4a1. The amplifier gain A
 was 40,700 to 47,200, gm 1.28 to 1.51 uS and the charge left on the drain
 2.1 to 2.9 % over the corners.
 
@@ -493,7 +491,7 @@ injection current's noise from .noise, weighted by the integration window.
 It is an estimate for the reasons given in section 12. The model gives
 2.75 mV at tt, 2.21 mV at slow_cold and 3.33 mV at fast_hot, and the noise
 bench 2.82, 2.49 and 3.10 mV, of which kT/C is 0.26, 0.23 and 0.28 mV and
-the column 0.06 mV (the CI run of commit 4c9581a). The amplifier's noise across the detector
+the column 0.06 mV (the CI run of commit 170e4a1). The amplifier's noise across the detector
 dominates, so the stretch row of 300 uV is out of reach (section 13).
 
 7 Fixed pattern and the dead zone
@@ -520,30 +518,29 @@ model to each pixel. The table compares it with the transistor samples.
      - Sub-array (model)
      - 30 samples (extracted)
    * - Bias sigma
-     - 1.14 mV
-     - 1.12 mV over 120 pixels, 1.00 mV for pixel 1
+     - 1.17 mV
+     - 1.15 mV over 120 pixels, 1.10 mV for pixel 1
    * - Output at 100 nA, sigma
-     - 113 mV, 11.2 % of the mean
+     - 116 mV, 11.6 % of the mean
      - not run
    * - Node swing at 100 nA, sigma
-     - 105 mV
-     - 103 mV
+     - 108 mV
+     - 106 mV
    * - Share cut off at 10 nA
-     - 0.184
-     - 0.208 (25 of 120)
+     - 0.209
+     - 0.233 (28 of 120)
    * - Share past 1.2 V of node swing at 100 nA
-     - 0.0074
+     - 0.0065
      - 0 of 120
    * - Share past 1.2 V of output at 100 nA
-     - 0.039
+     - 0.037
      - not run
 
 The model reads each transistor sample's own bias and predicts its node
-swing within 0.94 mV rms, and the same 25 pixels cut off. The samples'
-spread splits into a pixel part of 1.12 mV and a common part too small to
-resolve with 30 samples, so the quad's shared branch is no longer the main
-source. The record was written on commit 0ce2782, whose offset bench is
-that of the CI run.
+swing within 0.71 mV rms, and the same 28 pixels cut off. The samples'
+spread splits into a pixel part of 1.04 mV and a common part of 0.52 mV, so
+most of it is the pixels' own. The record was written on commit 170e4a1,
+the commit of the CI run.
 
 Returning the detector common a few millivolts below VREF makes every pixel
 inject that offset over 100 kOhm as well as its photocurrent, so fewer
@@ -558,27 +555,27 @@ millivolt and of range at full scale. The model gives the trade below.
      - Output past 1.2 V at 100 nA
      - Pedestal
    * - 0 mV
-     - 0.184
-     - 0.039
+     - 0.209
+     - 0.037
      - 0
    * - 1 mV
-     - 0.037
-     - 0.19
+     - 0.047
+     - 0.18
      - 99 mV
    * - 2 mV
-     - 0.003
-     - 0.50
+     - 0.005
+     - 0.47
      - 199 mV
    * - 3 mV
-     - 0.0003
-     - 0.81
+     - 0.0005
+     - 0.78
      - 298 mV
    * - 5 mV
      - 0
-     - 1.00
+     - 0.99
      - 497 mV
 
-A return of 1 mV below VREF removes four fifths of the dead pixels for a
+A return of 1 mV below VREF removes almost four fifths of the dead pixels for a
 pedestal of 0.1 V, which a user may take back from the range by a shorter
 integration. Beyond 2 mV the pedestal costs more range than the dead zone. The
 histogram shows the biases of the sub-array (model) and of the samples
@@ -601,8 +598,8 @@ at a frame rate f is therefore
 The power-down current I_pd of the pd bench covers the quad, the column
 amplifier, the buffer and the bias tree, so the sleep term is an upper
 bound for the pixel stage. The table gives the result at 30 frames a second, from the quad power of
-the CI run of commit 4c9581a (tt) and the power-down current of its pd bench (fast_hot) or of the
-pd bench at tt on commit 0ce2782, beside the published cell's pixel stage of 1 mW for
+the CI run of commit 170e4a1 (tt) and the power-down current of its pd bench (fast_hot) or of the
+pd bench at tt on commit 170e4a1 (10.25 nA), beside the published cell's pixel stage of 1 mW for
 128 by 128 pixels, 61 nW a pixel, which ran continuously (Low Power Design
 Orienting 384x288 Snapshot Infrared Readout Integrated Circuits, section 5).
 
@@ -623,8 +620,8 @@ Orienting 384x288 Snapshot Infrared Readout Integrated Circuits, section 5).
      - 10.0 nW a pixel
    * - fast_hot current at 3.6 V, tt active power, 30 frames a second
      - 13.7 uW
-     - 14.0 nA
-     - 13.4 nW a pixel
+     - 14.3 nA
+     - 13.6 nW a pixel
    * - published cell, 5 V, running continuously
      - 1 mW for 16384 pixels
      - none
@@ -634,7 +631,7 @@ The sleep current carries most of the average, so the duty cycle, not the
 active power, sets the pixel stage's share.
 
 The column amplifier and buffer draw 90.6 uA at fast_hot while the channel
-is awake (pd bench in the reset state, schematic column, the CI run of commit 4c9581a), once
+is awake (pd bench in the reset state, schematic column, the CI run of commit 170e4a1), once
 for each column of 72 quads, and are not part of the pixel stage.
 
 9 Layout
@@ -659,7 +656,7 @@ cmim units cover the quad above the transistors, one integration unit and
 three gain units for each pixel.
 
 The figures of `signoff run signoff/quad.toml` on the drawn quad are given
-below, from the CI run of commit 4c9581a unless the row names another.
+below, from the CI run of commit 170e4a1 unless the row names another.
 
 .. list-table::
    :header-rows: 1
@@ -730,7 +727,7 @@ the sequencer to a routed layout at the slow and fast library corners with a
      - 3092 failed checks
      - caught by sequencer_bench
 
-The figures are from the CI run of commit 4c9581a. The worst setup path is the recovery check
+The figures are from the CI run of commit 170e4a1. The worst setup path is the recovery check
 of the asynchronous reset.
 
 11 Changes from the published cell
@@ -825,7 +822,7 @@ The following are not simulated:
 13 Open items
 =============
 
-The rows below are not met in the CI run of commit 4c9581a, on the extracted quad with the
+The rows below are not met in the CI run of commit 170e4a1, on the extracted quad with the
 column on the schematic. Each stands in signoff/pending with its best
 figure and the attempts recorded in the design failures record, where
 analysis and three attempts show it out of reach.
@@ -854,5 +851,5 @@ analysis and three attempts show it out of reach.
      - A 1 to 2 mV tail through VBN and VBP after a dark read.
    * - Pixels cut off at 10 nA (project stretch row)
      - none
-     - 0.208 of the samples' pixels, 0.184 of a sub-array (model)
+     - 0.233 of the samples' pixels, 0.209 of a sub-array (model)
      - Bias spread before trim; see section 7.

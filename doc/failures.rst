@@ -360,7 +360,7 @@ now holds the drain on VSS in sleep. With it and the control-line loads of
 -------------------------------
 
 A pixel whose detector bias sits more than 1 mV under VREF carries no
-current at 10 nA and reads dark, and over the 30 mismatch samples at tt 25
+current at 10 nA and reads dark, and over the 30 mismatch samples at tt 28
 of 120 pixels do so on the extracted quad. The offset bench was run on the
 schematic quad with the amplifier's input and mirror units enlarged, at tt
 with 30 samples:
@@ -615,7 +615,8 @@ Adding the lumped switches of the control-line load to the offset bench
 changed the order in which ngspice draws the devices' mismatch, so the 30
 fixed-seed samples became a new draw. The bias spread of pixel 1 moved from
 1.45 to 1.00 mV and the cut-off count from 32 to 25 of 120 with no change to
-the quad. Figures before and after that change are not compared as a design
+the quad, and the PD-line devices of 2.27 moved them again, to 1.10 mV and
+28 of 120. Figures before and after that change are not compared as a design
 result.
 
 2.26 Model decks behind the array load
