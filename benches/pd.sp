@@ -1,23 +1,28 @@
-pd bench: supply current of the channel in power-down
+pd bench: power-down current after sequenced frames, and the wake that follows
 * ============================================================================
-* benches/pd.sp    Power-down current of quad, column and bias tree
+* benches/pd.sp    Sleep current and wake-up over 33 ms sleeps
 * ============================================================================
 
 .include $ROOT/ip/piaq_quad.sp
 .include $ROOT/ip/piaq_channel.sp
 .include $ROOT/benches/inc/detector.sp
 .include $ROOT/benches/inc/array.sp
+.include $ROOT/benches/inc/sequencer.sp
+
+* The sequencer runs three frames at 30 frames a second, so each of the two
+* sleeps between them lasts 33.3 ms less the awake time. The sleep current
+* is averaged over the last millisecond of each sleep. The clock stops
+* 200 ns after the third start, which holds that frame's wake state while the
+* loop settles. The first frame follows the park and the first sleep from
+* the transient start, as in the frame bench.
 
 * ----------------------------------------------------------------------------
 * Timing, s
 * ----------------------------------------------------------------------------
-* The run starts in reset with CRST high, so the operating point finds a DC
-* path at every integration node and at the column bus. Then a hold, and
-* sleep at the sequencer's levels from tsleep.
-.param edge    = 2n
-.param tclk    = 25n
-.param tintend = 4u
-.param tsleep  = 5u
+.param tstart  = 21u
+.param tperiod = {1 / 30}
+.param tstart2 = {tstart + tperiod}
+.param tstart3 = {tstart + 2 * tperiod}
 
 * ----------------------------------------------------------------------------
 * Supplies, references and bias
@@ -34,35 +39,13 @@ Rcm     vcm_src   vcm  1k
 Ibias   0  ibias  1u
 
 * ----------------------------------------------------------------------------
-* Controls: reset, hold, then sleep
+* Sequencer, channel, detectors and array
 * ----------------------------------------------------------------------------
-* PD_N falls one clock after PD rises, as the sequencer drives them.
-Vpd     pd_src    0  PWL(0 0 {tsleep} 0 {tsleep + edge} {vctrl})
-Vpd_n   pd_n_src  0  PWL(0 {vctrl} {tsleep + tclk} {vctrl} {tsleep + tclk + edge} 0)
-Vrst_n  rst_n_src 0  PWL(0 0 {tsleep} 0 {tsleep + edge} {vctrl})
-Vint    int_src   0  PWL(0 {vctrl} {tintend} {vctrl} {tintend + edge} 0)
-Vint_n  int_n_src 0  PWL(0 0 {tintend} 0 {tintend + edge} {vctrl})
-Vcrst   crst_src  0  PWL(0 {vctrl} {tsleep} {vctrl} {tsleep + edge} 0)
-Vgn     gn_src    0  {vctrl}
-Vlow    low_src   0  0
-Rpd     pd_src    pd     1k
-Rpd_n   pd_n_src  pd_n   1k
-Rrst_n  rst_n_src rst_n  1k
-Rint    int_src   int    1k
-Rint_n  int_n_src int_n  1k
-Rcrst   crst_src  crst   1k
-Rgn     gn_src    gn     1k
-Rgn_n   low_src   gn_n   1k
-Rsel1   low_src   sel1   1k
-Rsel2   low_src   sel2   1k
-Rsel3   low_src   sel3   1k
-Rsel4   low_src   sel4   1k
-
-* ----------------------------------------------------------------------------
-* Channel, detectors and array
-* ----------------------------------------------------------------------------
-* The column's other gates are dark, so VPARK recharges the most at sleep
-* entry.
+* The column's other gates are dark, so VPARK falls the most at sleep entry.
+Xseq  pd pd_n rst_n int int_n sel1 sel2 sel3 sel4 gn gn_n crst
++     piaq_sequencer_drive count=100 gain=1 tstart={tstart} tperiod={tperiod}
++     pause_from=50u pause_to={tstart2 - 2u}
++     pause2_from={tstart2 + 30u} pause2_to={tstart3 - 2u} pause3_from={tstart3 + 200n}
 Xdut  vdd 0 ibias vref vrst vcm det1 det2 det3 det4 pd pd_n rst_n int int_n
 +     sel1 sel2 sel3 sel4 gn gn_n crst out col vbn vpark piaq_channel
 Xd1   det1 detcom piaq_detector iph=100n
@@ -74,25 +57,31 @@ Xctl  vdd 0 vrst rst_n int int_n gn gn_n piaq_array_controls
 
 .control
 set num_threads=1
-save i(vdd) i(vrst)
+set wr_singlescale
+set wr_vecnames
+save i(vdd) v(pd) v(vpark) v(det1) v(det2) v(det3) v(det4)
 
-* The pass device of the park level recharges the column's gates after
-* sleep entry and settles within about 2 ms, so the static current is
-* taken over the fourth millisecond of sleep.
-tran 10n 4.005m 0 1u
+* Times are tstart3 + 12 us, the sleeps' last milliseconds and the held
+* wake state's last 7 us from the parameters above. The step limit is coarse
+* for the sleeps, and every clock edge restarts fine steps.
+tran 20n 66.699667m 0 2u
 
-meas tran supply_active avg i(vdd) from=1u to=3.9u
-meas tran supply_down avg i(vdd) from=3.005m to=4.005m
-meas tran reset_down avg i(vrst) from=3.005m to=4.005m
-meas tran charge_entry integ i(vdd) from=5u to=3.005m
-let active_ua = -supply_active * 1e6
-let down_na = -supply_down * 1e9
-let vrst_down_na = -reset_down * 1e9
-let recharge_pc = (supply_down * 3m - charge_entry) * 1e12
-echo "active_ua = $&active_ua"
-echo "current_na = $&down_na"
-echo "vrst_na = $&vrst_down_na"
-echo "recharge_pc = $&recharge_pc"
+meas tran supply_awake avg i(vdd) from=66.692667m to=66.699667m
+meas tran supply_first avg i(vdd) from=32.353333m to=33.353333m
+meas tran supply_second avg i(vdd) from=65.686667m to=66.686667m
+meas tran vpark_first find v(vpark) at=33.353333m
+meas tran vpark_second find v(vpark) at=66.686667m
+let awake_ua = -supply_awake * 1e6
+let first_na = -supply_first * 1e9
+let second_na = -supply_second * 1e9
+let worst_na = max(first_na, second_na)
+echo "awake_ua = $&awake_ua"
+echo "first_na = $&first_na"
+echo "second_na = $&second_na"
+echo "current_na = $&worst_na"
+echo "vpark_first_v = $&vpark_first"
+echo "vpark_second_v = $&vpark_second"
+wrdata pd.txt v(det1) v(det2) v(det3) v(det4) v(pd)
 .endc
 
 .end

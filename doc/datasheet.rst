@@ -262,9 +262,12 @@ gate of the brightest pixel in either gain, so each loop slews its gate down
 at wake, which is its fast direction. The bias tree holds VPARK with a
 replica at the density of an injection device at about 680 nA, fed by a
 PMOS pass device. While the channel is awake the pass gate is tied to a copy
-of the pass device. In sleep it floats on 0.5 pF to VPARK, so when the
+of the pass device. In sleep it rests on 0.5 pF to VPARK, so when the
 column's dark gates pull the line down at sleep entry the pass device lifts
-it back to the level it left. The tail switches of the quad sit above their
+it back to the level it left. A restore device that passes at most 150 pA
+pulls the pass gate back to its copy's level, slowly enough to leave that
+lift alone, so the gate and the sleep current hold through any sleep that
+the sequencer allows. The tail switches of the quad sit above their
 tail devices, whose gate charge then stays in place through sleep. Both
 pixel switches are open in sleep, so a parked gate cannot draw current from
 VRST. The column buffer's drain is held on VSS by a keeper in sleep.
@@ -312,11 +315,12 @@ faults of both configurations were all caught, as listed below.
      - the Via2 of the detector risers left out
      - LVS of the drawn quad
 
-Five benches (wake, wake_long, wake_short, csa and frame) reached their
-operating point only through ngspice's transient fallback, which the
-sign-off notes. The wake and frame benches run an awake spell and a sleep
-before anything is measured, and the frame bench judges the frame after a
-real sleep. The csa bench's margins are taken about the point that the
+Five benches (wake, wake_short, csa, frame and pd) reached their operating
+point only through ngspice's transient fallback, which the sign-off notes.
+The wake, frame and pd benches run an awake spell and a sleep before
+anything is measured. The frame bench judges the frame after a real sleep,
+and the pd bench takes the sleep current and the wake-up after sequenced
+frames. The csa bench's margins are taken about the point that the
 fallback reached, which was not checked further.
 
 5 Typical curves

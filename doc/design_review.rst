@@ -271,9 +271,10 @@ against the specification and the plan alone, with single-device checks on
 the kit's hv models (DR23 to DR26). The park level that was built (PR4)
 differs from the plan's, so it was reviewed again against the specification,
 the plan and its netlist alone, on a reduced quad bench with the kit's models
-(DR27 to DR30). That review found it sound on a 30 ms sleep (the pass gate
-moves 1 to 2 mV), on a bright column pushing VPARK up, on 100 mV of supply
-ripple, and on its stability (no ringing at any corner).
+(DR27 to DR30). That review found it sound on a bright column pushing VPARK
+up, on 100 mV of supply ripple, and on its stability (no ringing at any
+corner). Its 30 ms sleep started from a DC operating point, which hid the
+drift of the floating pass gate that DR33 records.
 
 .. list-table::
    :header-rows: 1
@@ -395,6 +396,12 @@ ripple, and on its stability (no ringing at any corner).
      - low
      - A keeper holds the drain on VSS in sleep.
      - device_stress row; powerdown_current row.
+   * - DR33
+     - After a sequenced frame the floating pass gate sank through 33 ms
+       sleeps at fast_hot, drawing 190 to 260 nA.
+     - high
+     - A 150 pA restore device ties the gate to its copy.
+     - powerdown_current and wake_after_long_sleep rows (pd bench).
 
 5 Cases of a second reading of the plan
 ========================================

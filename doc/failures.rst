@@ -392,6 +392,25 @@ the row stays open. A trim of the shared branch, or a detector common
 returned 1 to 2 mV below VREF (section 7 of the datasheet), is the way to
 meet it.
 
+1.32 Floating pass gate of the park level
+-----------------------------------------
+
+At fast_hot the pass gate of the park level, left floating on its 0.5 pF in
+sleep, sank by 0.1 V through a 33 ms sleep after a sequenced frame and by
+0.27 V through the next, about 14 pA off the gate. The pass device opened,
+VPARK climbed to 3.36 and then 3.59 V, and the supply current over the last
+millisecond of the two sleeps was 191 and 260 nA, most of it from VDD
+through the replica into VREF. The old pd bench started its sleep 5 us
+after a DC operating point, where the gate and VPARK held, and read
+14.3 nA. The pd bench now runs three frames from the sequencer at 30 frames
+a second (2.28). The fix is a restore device from the copy's gate to the
+pass gate, whose own gate sits one copy's drop lower, so it passes 140 to
+150 pA at most. That leaves the lift at sleep entry as it was (VPARK within
+8 mV of the old figure 13 us after sleep entry) and holds the gate 3 mV
+under its copy. The pd bench then reads 15.1 nA at fast_hot, 11.8 nA at tt
+and 9.7 nA at slow_cold in both sleeps, and the wake after the second sleep
+takes 1.27 to 1.38 us.
+
 2 Benches
 =========
 
@@ -638,3 +657,13 @@ the 71 mirror-gate holds are lumped on PD, and both lines carry their wire.
 Wake-up at slow_cold moved from 0.96 to 0.90 us and the power-down current
 at fast_hot from 14.05 to 14.29 nA.
 
+2.28 Sleep started from a DC operating point
+--------------------------------------------
+
+The pd and wake_long benches began their sleep a few microseconds after a
+DC operating point, so a floating node started where the operating point
+put it, not where a sequenced frame leaves it, and neither bench saw the
+drift of 1.32. Both figures now come from one bench that runs the
+sequencer through three frames with two 33 ms sleeps. The clock stops just
+after the third start, which holds the wake state while the loop settles,
+and the wake-up is taken from the last release.

@@ -28,7 +28,7 @@ XMD1 VDD VBP VDD VDD sg13_hv_pmos w=10u l=20u ng=1 ad=3.4p as=3.4p pd=20.68u ps=
 * The pass device feeds the replica on VPARK. The replica runs at the density
 * of the injection device at 5.5 times the 120 nA high-gain full scale
 * (660 nA), above the gate of a 480 nA low-gain pixel.
-XMK0   pbias  VBN    nk1    VSS  sg13_hv_nmos w=0.5u l=20u  ng=1 ad=0.17p  as=0.17p  pd=1.68u ps=1.68u $ stack of 7 is W/L 1/280: 2.9 nA
+XMK0   prest  VBN    nk1    VSS  sg13_hv_nmos w=0.5u l=20u  ng=1 ad=0.17p  as=0.17p  pd=1.68u ps=1.68u $ stack of 7 is W/L 1/280: 2.9 nA
 XMK1   nk1    VBN    nk2    VSS  sg13_hv_nmos w=0.5u l=20u  ng=1 ad=0.17p  as=0.17p  pd=1.68u ps=1.68u
 XMK2   nk2    VBN    nk3    VSS  sg13_hv_nmos w=0.5u l=20u  ng=1 ad=0.17p  as=0.17p  pd=1.68u ps=1.68u
 XMK3   nk3    VBN    nk4    VSS  sg13_hv_nmos w=0.5u l=20u  ng=1 ad=0.17p  as=0.17p  pd=1.68u ps=1.68u
@@ -36,6 +36,7 @@ XMK4   nk4    VBN    nk5    VSS  sg13_hv_nmos w=0.5u l=20u  ng=1 ad=0.17p  as=0.
 XMK5   nk5    VBN    nk6    VSS  sg13_hv_nmos w=0.5u l=20u  ng=1 ad=0.17p  as=0.17p  pd=1.68u ps=1.68u
 XMK6   nk6    VBN    VSS    VSS  sg13_hv_nmos w=0.5u l=20u  ng=1 ad=0.17p  as=0.17p  pd=1.68u ps=1.68u
 XMUD   pbias  pbias  VDD    VDD  sg13_hv_pmos w=1.3u l=1.2u ng=1 ad=0.44p  as=0.44p  pd=3.28u ps=3.28u $ third of the pass device, same length
+XMUE   prest  prest  pbias  VDD  sg13_hv_pmos w=1.3u l=1.2u ng=1 ad=0.44p  as=0.44p  pd=3.28u ps=3.28u $ restore gate one copy lower
 XMU    VPARK  pgate  VDD    VDD  sg13_hv_pmos w=4u   l=1.2u ng=1 ad=1.36p  as=1.36p  pd=8.68u ps=8.68u $ W/L 3.3 lifts the dark column; 4.8 um2 halves the ratio spread
 
 * The replica's W/L of 0.3/120 sets VPARK at the density of the injection
@@ -46,14 +47,20 @@ XMU    VPARK  pgate  VDD    VDD  sg13_hv_pmos w=4u   l=1.2u ng=1 ad=1.36p  as=1.
 XMR    VPARK  VPARK  VREF   VSS  sg13_hv_nmos w=0.3u l=120u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ W/L 0.3/120
 
 * While awake the pass gate is tied to the gate of its copy. In sleep it
-* floats on the capacitor to VPARK, so the pass device works as a diode from
+* rests on the capacitor to VPARK, so the pass device works as a diode from
 * VDD back to its awake operating point. The column's dark gates pull VPARK
 * down at sleep entry, the pass gate follows and the pass device lifts the
 * whole line back to the level it left. A nA amplifier on this gate would
 * add a second pole to a line whose own pole sits at a few hundred hertz in
-* sleep, so none is used. Only p+ junctions touch the floating gate, and
-* their leakage turns the pass device off.
+* sleep, so none is used.
+*
+* Left floating, the gate sank by 0.1 to 0.3 V over a 33 ms sleep at
+* fast_hot, and VPARK climbed to VDD with 180 to 260 nA through the replica.
+* The restore device, whose gate sits one copy's drop below the copy, pulls
+* the gate back to the copy's level with 140 to 150 pA at most. That moves
+* the gate by 3 mV in the 10 us of a lift and holds it through any sleep.
 XMW    pbias  PD     pgate  VDD  sg13_hv_pmos w=0.3u l=0.6u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ small, 2 mV of charge on the gate
+XMWR   pgate  prest  pbias  VDD  sg13_hv_pmos w=0.3u l=6u   ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 1/22 of its copy: 150 pA at most
 XCU1   pgate  VPARK  cap_cmim w=12.86u l=12.86u                                                       $ 0.5 pF in all, gate follows VPARK to 95 %
 XCU2   pgate  VPARK  cap_cmim w=12.86u l=12.86u
 

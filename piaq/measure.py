@@ -111,15 +111,19 @@ def settling(time, output, triggers, boundaries, tolerance=1e-3, dwell=0.2):
 # Wake-up
 # ----------------------------------------------------------------------------
 
-def wake_time(time, release, nodes, tolerance=1e-3, horizon=10e-6):
+def wake_time(time, release, nodes, tolerance=1e-3, horizon=10e-6, last=False):
     """Time from the release edge until every node stays within tolerance
-    of its value horizon later."""
+    of its value horizon later.
+
+    With last, the record may hold earlier frames, and the last release
+    edge is taken.
+    """
     if not nodes:
         raise MeasurementError("no node to watch")
     found = edges(time, release, "fall")
-    if len(found) != 1:
+    if not found or (len(found) > 1 and not last):
         raise MeasurementError(f"expected one release edge, found {len(found)}")
-    start = found[0]
+    start = found[-1]
     stop = start + horizon
     if stop > time[-1]:
         raise MeasurementError(f"waveform ends {(stop - time[-1]) * 1e6:.2f} us before "

@@ -44,7 +44,7 @@ def wake(args):
         wave = read_wrdata(run_folder(args) / name)
         nodes = [wave[f"v(det{number})"] for number in range(1, 5)]
         delay = wake_time(wave.time, wave["v(pd)"], nodes, tolerance=args.tolerance,
-                          horizon=args.horizon)
+                          horizon=args.horizon, last=args.last)
         print(f"{figure} = {delay * 1e6:.4f}")
 
 
@@ -175,6 +175,8 @@ def main(argv=None):
                          help="FILE:FIGURE, once for each waveform")
     command.add_argument("--tolerance", type=float, default=1e-3)
     command.add_argument("--horizon", type=float, default=10e-6)
+    command.add_argument("--last", action="store_true",
+                         help="judge the last of several release edges")
     command.set_defaults(handler=wake)
 
     command = commands.add_parser("frame")

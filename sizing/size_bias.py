@@ -22,6 +22,8 @@ PASS_RATIO = 4            # pass device over its gate-bias copy
 PASS_W, PASS_L = 2.0, 0.6
 REPLICA_W = 0.3
 COUPLING = 0.25e-12       # capacitor from the pass gate to VPARK
+RESTORE_W, RESTORE_L = 0.3, 6.0
+LIFT = 10e-6              # shortest sleep, in which VPARK is lifted
 
 
 def main():
@@ -69,6 +71,14 @@ def main():
     gate_capacitance = gate["cgg_per_w"] * PASS_W
     print(f"coupling {COUPLING * 1e12:.2f} pF against {gate_capacitance * 1e15:.1f} fF of pass gate: "
           f"the gate follows VPARK to {COUPLING / (COUPLING + gate_capacitance) * 100:.0f} %")
+
+    # restore device: gate one copy's drop below the copy, so its current
+    # saturates at its share of the copy's
+    copy_wl = PASS_W / PASS_RATIO / PASS_L
+    restore = bias * (RESTORE_W / RESTORE_L) / copy_wl
+    print(f"restore  W={RESTORE_W}u L={RESTORE_L}u, 1/{copy_wl * RESTORE_L / RESTORE_W:.0f} of the copy: "
+          f"{restore * 1e12:.0f} pA at most, {restore * LIFT / COUPLING * 1e3:.1f} mV "
+          f"on the pass gate in a {LIFT * 1e6:.0f} us lift")
 
 
 if __name__ == "__main__":

@@ -15,6 +15,9 @@
 *   tperiod  start period, 1 s by default so that a run holds one frame
 *   pause_from, pause_to
 *            the clock stops over this span, which must lie in a sleep
+*   pause2_from, pause2_to, pause3_from
+*            a second span, which must also lie in a sleep, and a last stop
+*            from which the clock stays off
 *
 * Rising clock edges are at 12.5 ns + k * 25 ns and reset is released at
 * 105 ns. The channel then wakes for 10 us to set the park level and sleeps,
@@ -29,6 +32,8 @@
 * Every clock edge through the bridge is a breakpoint of the analog solver,
 * and a long sleep spent most of a frame bench's time points on them. The
 * sleep state only waits for a start, so a bench may pause the clock there.
+* A clock stopped just after a start holds the wake state for as long as a
+* bench needs to watch the loop settle.
 * A digital oscillator was tried instead and made Icarus report time
 * reversals whenever the analog solver rejected a step.
 *
@@ -37,15 +42,21 @@
 
 .subckt piaq_sequencer_drive PD PD_N RST_N INT INT_N SEL1 SEL2 SEL3 SEL4 GN GN_N CRST
 + count=100 gain=1 tstart=1u tperiod=1 pause_from=1 pause_to=1
++ pause2_from=2 pause2_to=2 pause3_from=3
 
 * ----------------------------------------------------------------------------
 * Stimulus
 * ----------------------------------------------------------------------------
 
+* Each span of the clock is its own pulse train, in series.
 .param pulses_before = {floor((pause_from - 12.5n) / 25n) + 1}
 .param restart = {12.5n + 25n * ceil((pause_to - 12.5n) / 25n)}
-Vclk    clk      clk_late  PULSE(0 1 12.5n 50p 50p 12.45n 25n {pulses_before})
-Vclk2   clk_late 0         PULSE(0 1 {restart} 50p 50p 12.45n 25n)
+.param pulses_between = {floor((pause2_from - restart) / 25n) + 1}
+.param restart2 = {12.5n + 25n * ceil((pause2_to - 12.5n) / 25n)}
+.param pulses_after = {floor((pause3_from - restart2) / 25n) + 1}
+Vclk    clk      clk_2     PULSE(0 1 12.5n 50p 50p 12.45n 25n {pulses_before})
+Vclk2   clk_2    clk_3     PULSE(0 1 {restart} 50p 50p 12.45n 25n {pulses_between})
+Vclk3   clk_3    0         PULSE(0 1 {restart2} 50p 50p 12.45n 25n {pulses_after})
 Vreset  reset_n  0  PWL(0 0 105n 0 105.05n 1)
 Vstart  start    0  PULSE(0 1 {tstart} 50p 50p 100n {tperiod})
 Vgain   gain     0  {gain}
