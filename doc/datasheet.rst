@@ -126,7 +126,7 @@ gain in both the pixel and the column amplifier.
      - 0 to VDD
      - controls from the sequencer through the array's drivers
    * - OUT
-     - 1.4 to 2.6 V
+     - 0.95 to 2.45 V awake, VDD in sleep
      - buffer output onto the 2 pF output bus
    * - COL, VBN, VPARK
      - internal
@@ -136,6 +136,13 @@ gain in both the pixel and the column amplifier.
 The quad takes VPARK and no VBP. It biases its own cascodes, so no
 column-long VBP line has to recover at wake, and VBP serves only the column
 amplifier and buffer.
+
+OUT's range is taken from the frame bench at the three corners, from 0.5 us
+after the wake to the end of the frame. The reset-level reads sit lowest,
+at 0.96 V (fast_hot) to 1.23 V (slow_cold), and a signal read lies up to
+1.2 V above its reset-level read, so a converter on the output bus must
+take 0.95 to 2.45 V. OUT rests at VDD in sleep and falls from it in the
+first 0.5 us of the wake.
 
 The conditions below hold for every figure of section 4.
 
@@ -161,7 +168,11 @@ The conditions below hold for every figure of section 4.
    * - Clock
      - 40 MHz
    * - Column
-     - 72 quads on the column bus (1.2 pF), 2 pF output bus
+     - 72 quads on the column bus, 2 pF output bus. The benches put 1.2 pF
+       on COL, an estimate that the drawn quad exceeds. Its extraction gives
+       41 fF of wiring a quad (21 fF of it to VRST and 12 fF to VSS), and
+       its eight select-switch drains add about 10 fF, so the column's
+       other 71 quads present about 3.5 pF.
    * - Control drivers
      - 0 to VDD through 1 kOhm with 2 ns edges in every bench
 
@@ -224,7 +235,7 @@ lift a dark column's gates. The Park state after reset sets the pass gate of
 the park level from its copy before the first sleep. A pixel's output is its
 signal read minus its reset-level read, which removes the VRST to VCM
 pedestal and the column amplifier's offset. The awake part of a frame with
-the nominal count lasts 305 clocks (7.6 us).
+the nominal count lasts 345 clocks (8.6 us), the sum of the states above.
 
 The sequencer's ports are given below.
 
@@ -338,6 +349,15 @@ and bias tree on the schematic.
 The output against photocurrent at a fixed 2.5 us of integration, in both
 gains at slow_cold (doc/plot_transfer.py), and the distance of each point
 from the endpoint line over the first 1.2 V.
+
+The curves, and the linear range and INL of section 4, come from the lin
+bench, which starts every point from a DC operating point. There the dark
+point lies on the line. In sequenced frames after the sequencer's sleep, a
+dark pixel at slow_cold still carries current when integration starts,
+because its loop has almost no gain at zero current. The dark point then
+reads above the line that the lit points follow, and the transfer bends
+below about 10 nA. In use the linear range is therefore counted from the
+first lit point, 10 nA, not from dark.
 
 .. image:: plots/transfer.png
 
@@ -827,9 +847,10 @@ The following are not simulated:
 =============
 
 The rows below are not met in the CI run of commit 170e4a1, on the extracted quad with the
-column on the schematic. Each stands in signoff/pending with its best
-figure and the attempts recorded in the design failures record, where
-analysis and three attempts show it out of reach.
+column on the schematic, and each stands in signoff/pending. The first
+four carry their best figure and the attempts recorded in the design
+failures record, where analysis and three attempts show them out of reach.
+The last is open work, since no bench loads COL with the drawn quads yet.
 
 .. list-table::
    :header-rows: 1
@@ -840,10 +861,15 @@ analysis and three attempts show it out of reach.
      - Reason
    * - Device stress (project row)
      - VDD across any two terminals
-     - 18.0 mV past VDD at fast_hot (15.2 mV at slow_cold)
+     - 18.0 mV past VDD at fast_hot (15.2 mV at slow_cold), taken without
+       the coupling between the column's control lines
      - The column amplifier's output steps during the reads couple through
        its gain switches into GN, which the row driver holds at VDD through
-       1 kOhm, for nanoseconds.
+       1 kOhm, for nanoseconds. The benches' array loads leave out the
+       drawn quad's coupling of about 20 fF a quad between GN and INT_N,
+       GN and GN_N, and INT and INT_N. With the 72 quads' coupling behind
+       the 1 kOhm drivers these lines are kicked much further past the
+       rails, so the true excursion is far larger than this figure.
    * - Readout noise (stretch)
      - 300 uV
      - 2485 to 3099 uV (estimate)
@@ -857,3 +883,10 @@ analysis and three attempts show it out of reach.
      - none
      - 0.233 of the samples' pixels, 0.209 of a sub-array (model)
      - Bias spread before trim; see section 7.
+   * - Column bus of the drawn quads (not yet on the benches)
+     - COL as the drawn column loads it
+     - 1.2 pF on the benches, about 3.5 pF from the drawn quad's
+       extraction
+     - The column amplifier's reset loop and the reset timing were sized
+       for 1.2 pF. The frame, lin, csa, settle and model benches do not yet
+       load COL with the drawn quads.

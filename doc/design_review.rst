@@ -402,6 +402,12 @@ drift of the floating pass gate that DR33 records.
      - high
      - A 150 pA restore device ties the gate to its copy.
      - powerdown_current and wake_after_long_sleep rows (pd bench).
+   * - DR34
+     - The datasheet gave COL 1.2 pF, OUT 1.4 to 2.6 V, 305 awake clocks, and
+       linearity and stress figures without their conditions.
+     - low
+     - Each statement narrowed to what the runs show.
+     - datasheet sections 2, 3.1, 5.1, 8 and 13.
 
 5 Cases of a second reading of the plan
 ========================================

@@ -31,6 +31,7 @@ def rows(path):
 # other analog bench takes the drawn quad's extraction, and signoff marks
 # them as schematic only because the column and bias tree are not drawn.
 COLUMN_ROWS = ("Column amplifier phase margin", "Column settling")
+LIN_ROWS = ("Linear output range", "INL over the linear range")
 MODEL_ROWS = ("Integrated output, model",)
 LOGIC_ROWS = ("Self-checking sequencer bench", "Outputs unknown after reset")
 FLOW_ROWS = ("Sequencer setup slack", "Sequencer hold slack", "Sequencer routing")
@@ -47,6 +48,8 @@ def source(row):
         return "RTL in Icarus"
     if row["Row"].startswith(FLOW_ROWS):
         return "routed sequencer, OpenROAD"
+    if row["Row"].startswith(LIN_ROWS):
+        return "extracted quad, schematic column and bias, from a DC start"
     return "extracted quad, schematic column and bias"
 
 

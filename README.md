@@ -29,7 +29,7 @@ The datasheet, doc/datasheet.rst, gives the ports, operating conditions, frame t
 
 ## 2 Results
 
-The table gives every row of the specification and every project row with its limit, the worst figure over the corners and samples that the row runs, where that figure was found, its source and the run that made it. Every bench that holds the quad simulates the drawn quad's extraction and the extracted reset-level decoupling, with the column amplifier, buffer and bias tree on the schematic. The column's own benches load the bus with one schematic pixel. The table is written by doc/results_table.py from the run's spec table. In that run signoff/piaq.toml ended SIGNOFF OPEN, with only the device-stress row failing and listed in signoff/pending, and signoff/quad.toml ended SIGNOFF PASS. Stretch rows gate nothing.
+The table gives every row of the specification and every project row with its limit, the worst figure over the corners and samples that the row runs, where that figure was found, its source and the run that made it. Every bench that holds the quad simulates the drawn quad's extraction and the extracted reset-level decoupling, with the column amplifier, buffer and bias tree on the schematic. The column's own benches load the bus with one schematic pixel. Every bench puts 1.2 pF on COL, where the drawn quad's extraction gives about 3.5 pF for the column's other 71 quads, so the channel on the drawn bus is still open in signoff/pending. The table is written by doc/results_table.py from the run's spec table. In that run signoff/piaq.toml ended SIGNOFF OPEN, with only the device-stress row failing and listed in signoff/pending, and signoff/quad.toml ended SIGNOFF PASS. Stretch rows gate nothing.
 
 | Row | Limit | Worst | Corner | Source | Status | Run |
 |---|---|---|---|---|---|---|
@@ -61,7 +61,7 @@ The table gives every row of the specification and every project row with its li
 | Wake-up after a 30 ms sleep, 100 nA, column dark | at most 3 us | 1.2633 us | slow_cold | extracted quad, schematic column and bias | met | CI run of commit 170e4a1 |
 | Wake-up after the sequencer's shortest sleep of 10 us, 100 nA, column dark | at most 3 us | 2.0595 us | slow_cold | extracted quad, schematic column and bias | met | CI run of commit 170e4a1 |
 
-The rows left open are in signoff/pending, each with its best figure and the attempts, recorded in the design failures record (doc/failures.rst), that show it out of reach: the device-stress row (15 to 18 mV past VDD for nanoseconds, when the column amplifier's output steps couple into GN held at VDD through its 1 kOhm row driver), and the stretch rows for noise (the amplifier's noise across the 100 kOhm detector), settling and the pixels cut off before trim. The model, with its parameters and the 30 mismatch samples from the extracted quad at tt, predicts that 21 % of a 192 by 144 sub-array's pixels are cut off at 10 nA before trim, and that a detector common returned 1 mV below VREF cuts that to 5 % for a 0.1 V pedestal (sub-array record, doc/subarray.rst, from `make subarray` on commit 170e4a1).
+The rows left open are in signoff/pending, each with its best figure and the attempts, recorded in the design failures record (doc/failures.rst), that show it out of reach: the device-stress row (15 to 18 mV past VDD for nanoseconds, when the column amplifier's output steps couple into GN held at VDD through its 1 kOhm row driver, in benches that leave out the coupling between the column's control lines, with which the excursion is far larger), and the stretch rows for noise (the amplifier's noise across the 100 kOhm detector), settling and the pixels cut off before trim. The model, with its parameters and the 30 mismatch samples from the extracted quad at tt, predicts that 21 % of a 192 by 144 sub-array's pixels are cut off at 10 nA before trim, and that a detector common returned 1 mV below VREF cuts that to 5 % for a 0.1 V pedestal (sub-array record, doc/subarray.rst, from `make subarray` on commit 170e4a1).
 
 The judged frame of that run at tt is below. It follows 104 us of sleep and a 3 us wake, and the four pixels (100, 90, 80 and 70 nA) read 0.979 to 0.987 V scaled to 100 nA.
 
