@@ -611,7 +611,7 @@ histogram shows the biases of the sub-array (model) and of the samples
 =======
 
 The pixel stage draws its active power only while the channel is awake,
-for 305 clocks (7.6 us) of a frame with the nominal count, and sleeps on its
+for 345 clocks (8.6 us) of a frame with the nominal count, and sleeps on its
 power-down current for the rest of the frame. The average pixel-stage power
 at a frame rate f is therefore
 
@@ -621,11 +621,13 @@ at a frame rate f is therefore
 
 The power-down current I_pd of the pd bench covers the quad, the column
 amplifier, the buffer and the bias tree, so the sleep term is an upper
-bound for the pixel stage. The table gives the result at 30 frames a second, from the quad power of
-the CI run of commit 170e4a1 (tt) and the power-down current of its pd bench (fast_hot) or of the
-pd bench at tt on commit 170e4a1 (10.25 nA), beside the published cell's pixel stage of 1 mW for
-128 by 128 pixels, 61 nW a pixel, which ran continuously (Low Power Design
-Orienting 384x288 Snapshot Infrared Readout Integrated Circuits, section 5).
+bound for the pixel stage. The table gives the result at 30 and 60 frames
+a second, from the quad power of the CI run of commit 170e4a1 (tt) and the
+power-down current of the pd bench at tt and fast_hot (the later of its two
+33 ms sleeps, runs of commit 9c24d4a), beside the published cell's pixel
+stage of 1 mW for 128 by 128 pixels, 61 nW a pixel, which ran continuously
+(Low Power Design Orienting 384x288 Snapshot Infrared Readout Integrated
+Circuits, section 5).
 
 .. list-table::
    :header-rows: 1
@@ -636,16 +638,16 @@ Orienting 384x288 Snapshot Infrared Readout Integrated Circuits, section 5).
      - Pixel stage, average
    * - tt, 3.3 V, 30 frames a second
      - 13.7 uW
-     - 10.3 nA
-     - 9.2 nW a pixel
+     - 11.8 nA
+     - 10.6 nW a pixel
    * - tt, 3.3 V, 60 frames a second
      - 13.7 uW
-     - 10.3 nA
-     - 10.0 nW a pixel
+     - 11.8 nA
+     - 11.5 nW a pixel
    * - fast_hot current at 3.6 V, tt active power, 30 frames a second
      - 13.7 uW
-     - 14.3 nA
-     - 13.6 nW a pixel
+     - 15.1 nA
+     - 14.5 nW a pixel
    * - published cell, 5 V, running continuously
      - 1 mW for 16384 pixels
      - none
