@@ -111,20 +111,35 @@ def test_settling_fails_without_a_trigger_edge():
 # Wake-up
 # ----------------------------------------------------------------------------
 
-def wake_case(taus, amplitudes=(0.02, -0.01, 0.015, 0.005)):
+WAKE_STEPS = (0.02, -0.01, 0.015, 0.005)
+
+
+def wake_case(taus):
     time = grid(14e-6, 2e-9)
     pd = [3.3 if t < 1e-6 else 0.0 for t in time]
     nodes = [exponential_step(time, 1e-6, tau, 1.2 + amplitude, 1.2)
-             for tau, amplitude in zip(taus, amplitudes)]
+             for tau, amplitude in zip(taus, WAKE_STEPS)]
+    return time, pd, nodes
+
+
+def two_wakes(taus):
+    """A frame with a slow wake, a sleep, and a second wake with the given
+    time constants."""
+    time = grid(30e-6, 2e-9)
+    pd = [3.3 if t < 1e-6 or 14e-6 <= t < 16e-6 else 0.0 for t in time]
+    nodes = [[first if t < 16e-6 else second for t, first, second in
+              zip(time, exponential_step(time, 1e-6, 1e-6, 1.25, 1.2),
+                  exponential_step(time, 16e-6, tau, 1.2 + amplitude, 1.2))]
+             for tau, amplitude in zip(taus, WAKE_STEPS)]
     return time, pd, nodes
 
 
 @pytest.mark.parametrize("taus", [(0.2e-6, 0.4e-6, 0.1e-6, 0.3e-6), (0.4e-6, 0.2e-6, 0.3e-6, 0.1e-6)])
-def test_wake_time_is_the_slowest_node(taus):
-    time, pd, nodes = wake_case(taus)
-    expected = max(tau * math.log(abs(amplitude) / 1e-3)
-                   for tau, amplitude in zip(taus, (0.02, -0.01, 0.015, 0.005)))
-    assert wake_time(time, pd, nodes) == pytest.approx(expected, rel=0.01)
+@pytest.mark.parametrize("case, last", [(wake_case, False), (two_wakes, True)])
+def test_wake_time_is_the_slowest_node(taus, case, last):
+    time, pd, nodes = case(taus)
+    expected = max(tau * math.log(abs(amplitude) / 1e-3) for tau, amplitude in zip(taus, WAKE_STEPS))
+    assert wake_time(time, pd, nodes, last=last) == pytest.approx(expected, rel=0.01)
 
 
 def test_wake_time_counts_from_release_not_from_start():
@@ -137,26 +152,6 @@ def test_wake_time_fails_when_the_record_is_short():
     cut = len([t for t in time if t <= 8e-6])
     with pytest.raises(MeasurementError):
         wake_time(time[:cut], pd[:cut], [node[:cut] for node in nodes])
-
-
-def two_wakes(taus):
-    """A frame with a slow wake, a sleep, and a second wake with the given
-    time constants."""
-    time = grid(30e-6, 2e-9)
-    pd = [3.3 if t < 1e-6 or 14e-6 <= t < 16e-6 else 0.0 for t in time]
-    nodes = [[first if t < 16e-6 else second for t, first, second in
-              zip(time, exponential_step(time, 1e-6, 1e-6, 1.25, 1.2),
-                  exponential_step(time, 16e-6, tau, 1.2 + amplitude, 1.2))]
-             for tau, amplitude in zip(taus, (0.02, -0.01, 0.015, 0.005))]
-    return time, pd, nodes
-
-
-@pytest.mark.parametrize("taus", [(0.2e-6, 0.4e-6, 0.1e-6, 0.3e-6), (0.4e-6, 0.2e-6, 0.3e-6, 0.1e-6)])
-def test_wake_time_of_the_last_release(taus):
-    time, pd, nodes = two_wakes(taus)
-    expected = max(tau * math.log(abs(amplitude) / 1e-3)
-                   for tau, amplitude in zip(taus, (0.02, -0.01, 0.015, 0.005)))
-    assert wake_time(time, pd, nodes, last=True) == pytest.approx(expected, rel=0.01)
 
 
 def test_wake_time_fails_on_two_releases_unless_last():
