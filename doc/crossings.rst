@@ -11,6 +11,9 @@ shortest bench was also run once at the crossings that the specification's
 ranges allow beside them. The runs were made by ``make crossings``
 (crossings/run.py) on the tree of commit b9e46a7, with the drawn quad
 extracted and the column amplifier, buffer and bias tree on the schematic.
+The wake and pd benches were run again at every crossing, with the same
+commands, on the tree of commit 9c24d4a, which adds the park level's restore
+device and runs the pd bench over sequenced frames and 33 ms sleeps.
 The passive corners come from crossings/piaq_passives.toml, which adds them
 to the channel's configuration outside CI.
 
@@ -100,26 +103,33 @@ it is at the corners, and stays listed as pending.
      - 122
    * - Wake-up, us (wake)
      - 3 max
-     - 1.01
-     - 0.98
-     - 0.55
-     - 0.96
-     - 1.13
+     - 1.06
+     - 1.05
+     - 0.62
+     - 1.03
+     - 1.30
    * - Power-down current, nA (pd)
      - 20 max
-     - 11.8
-     - 12.3
-     - 16.5
-     - 12.5
-     - 5.3
+     - 13.2
+     - 14.0
+     - 10.1
+     - 15.1
+     - 9.7
+   * - Wake-up after the second 33 ms sleep, us (pd)
+     - 3 max
+     - 1.22
+     - 1.31
+     - 1.35
+     - 1.39
+     - 1.23
 
 3 Notes
 =======
 
-The power-down current is highest at slow and cold with the 3.6 V supply,
-16.5 nA, against 12.4 nA at the fast and hot corner where the specification
-states the limit. The keep-alive and park legs draw more from the higher
-supply while leakage is low. VPARK is lowest with low-value passives at slow
-and cold, 2.05 V at release, and wake-up is then 1.13 us. The 10 nA wake-up
-printed beside the row is 0.39 to 2.04 us. No block stopped working at a
-crossing, so no case was added as a row.
+The power-down current is highest at the fast and hot crossing with
+high-value passives, 15.1 nA, as at the fast_hot corner where the
+specification states the limit, and it is the same in both sleeps at every
+crossing. VPARK is lowest with low-value passives at slow and cold, 2.01 V
+at release after a 1 ms sleep, and wake-up is then slowest, 1.30 us. The
+10 nA wake-up printed beside the row is 0.39 to 2.05 us. No block stopped
+working at a crossing, so no case was added as a row.
