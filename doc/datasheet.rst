@@ -19,7 +19,7 @@ amplifier reads the four pixels in turn through a 72-quad column bus, and a
 PMOS source follower drives the 2 pF output bus. Between frames a switched
 mirror bias tree powers the quad and the column down, and the injection
 gates are parked on a held level so that the detectors settle within about
-1 us of the wake, and within 2.1 us after the shortest sleep. A
+1 us of the wake, and within 2.2 us after the shortest sleep. A
 SystemVerilog sequencer running from a 40 MHz clock drives the frame.
 
 Every block is a hand-written ngspice subcircuit on the kit's devices. The
@@ -137,8 +137,8 @@ The quad takes VPARK and no VBP. It biases its own cascodes, so no
 column-long VBP line has to recover at wake, and VBP serves only the column
 amplifier and buffer.
 
-OUT's range is taken from the frame bench at the three corners, from 0.5 us
-after the wake to the end of the frame. The reset-level reads sit lowest,
+OUT's range is taken from the frame bench at the three corners in the CI
+run of commit ad30404, from 0.5 us after the wake to the end of the frame. The reset-level reads sit lowest,
 at 0.96 V (fast_hot) to 1.23 V (slow_cold), and a signal read lies up to
 1.2 V above its reset-level read, so a converter on the output bus must
 take 0.95 to 2.45 V. OUT rests at VDD in sleep and falls from it in the
@@ -299,7 +299,7 @@ the extracted reset-level decoupling, with the column amplifier, buffer and
 bias tree on the schematic. The column's own benches (csa, settle) load the
 bus with one schematic pixel. The model row compares the model with the
 same chain, the sequencer rows come from the RTL in Icarus and from the
-routed sequencer. In the CI run of commit 170e4a1 signoff/piaq.toml ended
+routed sequencer. In the CI run of commit ad30404 signoff/piaq.toml ended
 SIGNOFF OPEN, with only the device-stress row failing and listed in
 signoff/pending, and signoff/quad.toml ended SIGNOFF PASS. The planted
 faults of both configurations were all caught, as listed below.
@@ -312,13 +312,16 @@ faults of both configurations were all caught, as listed below.
      - Caught by
    * - bias_pd_polarity
      - the VBP leg's power-down switch on PD instead of PD_N
-     - powerdown_current, 5450 nA at fast_hot
+     - powerdown_current, 5452 nA at fast_hot
    * - park_hold_polarity
      - the park level's pass-gate switch on PD_N
-     - wake_up, 5.12 us at fast_hot
+     - wake_up, 5.19 us at fast_hot
    * - column_gain_polarity
      - GN and GN_N swapped on the column's feedback switches, which moves the model's integrated output
      - frame_typical, 0.247 V at tt
+   * - park_restore_gate
+     - the park level's restore device gated from its own source, so the pass gate floats in sleep
+     - powerdown_current, 260 nA at fast_hot
    * - integrate_count_plus_one
      - integration one clock long
      - sequencer_bench, 3092 failed checks
@@ -326,8 +329,9 @@ faults of both configurations were all caught, as listed below.
      - the Via2 of the detector risers left out
      - LVS of the drawn quad
 
-Five benches (wake, wake_short, csa, frame and pd) reached their operating
-point only through ngspice's transient fallback, which the sign-off notes.
+Six benches (wake, wake_bright, wake_short, csa, frame and pd) reached their
+operating point only through ngspice's transient fallback, which the
+sign-off notes.
 The wake, frame and pd benches run an awake spell and a sleep before
 anything is measured. The frame bench judges the frame after a real sleep,
 and the pd bench takes the sleep current and the wake-up after sequenced
@@ -338,8 +342,9 @@ fallback reached, which was not checked further.
 ================
 
 The curves below were drawn by the scripts named under each, from the runs
-that `make plots` starts (lin and loop at slow_cold, wake at every corner)
-on commit 170e4a1, the commit of the CI run. The frame comes from the CI run of commit 170e4a1.
+that `make plots` starts (lin and loop at slow_cold on commit 170e4a1, wake
+at every corner on commit ad30404). The frame comes from `make frame-plot`
+on commit ad30404, whose figures match its CI run.
 Every curve comes from the extracted quad with the column amplifier, buffer
 and bias tree on the schematic.
 
@@ -563,8 +568,12 @@ model to each pixel. The table compares it with the transistor samples.
 The model reads each transistor sample's own bias and predicts its node
 swing within 0.71 mV rms, and the same 28 pixels cut off. The samples'
 spread splits into a pixel part of 1.04 mV and a common part of 0.52 mV, so
-most of it is the pixels' own. The record was written on commit 170e4a1,
-the commit of the CI run.
+most of it is the pixels' own. The record was written on commit 170e4a1.
+The park level's restore device added two devices to the bias tree, which
+moved the fixed-seed draws of every later device with no change to the
+quad, so the CI run of commit ad30404 drew new samples: a bias sigma of
+1.31 mV for pixel 1 and 34 of 120 pixels cut off at 10 nA. The record has
+not been rewritten from that draw.
 
 Returning the detector common a few millivolts below VREF makes every pixel
 inject that offset over 100 kOhm as well as its photocurrent, so fewer
@@ -622,9 +631,9 @@ at a frame rate f is therefore
 The power-down current I_pd of the pd bench covers the quad, the column
 amplifier, the buffer and the bias tree, so the sleep term is an upper
 bound for the pixel stage. The table gives the result at 30 and 60 frames
-a second, from the quad power of the CI run of commit 170e4a1 (tt) and the
-power-down current of the pd bench at tt and fast_hot (the later of its two
-33 ms sleeps, runs of commit 9c24d4a), beside the published cell's pixel
+a second, from the quad power (tt) and the power-down current of the pd
+bench at tt and fast_hot (the later of its two 33 ms sleeps) in the CI run
+of commit ad30404, beside the published cell's pixel
 stage of 1 mW for 128 by 128 pixels, 61 nW a pixel, which ran continuously
 (Low Power Design Orienting 384x288 Snapshot Infrared Readout Integrated
 Circuits, section 5).
@@ -656,9 +665,10 @@ Circuits, section 5).
 The sleep current carries most of the average, so the duty cycle, not the
 active power, sets the pixel stage's share.
 
-The column amplifier and buffer draw 90.6 uA at fast_hot while the channel
-is awake (pd bench in the reset state, schematic column, the CI run of commit 170e4a1), once
-for each column of 72 quads, and are not part of the pixel stage.
+The channel draws 90.6 uA at fast_hot in the held wake state (pd bench,
+schematic column, the CI run of commit ad30404). Most of it is the column
+amplifier and buffer, which serve a column of 72 quads and are not part of
+the pixel stage.
 
 9 Layout
 ========
@@ -848,7 +858,7 @@ The following are not simulated:
 13 Open items
 =============
 
-The rows below are not met in the CI run of commit 170e4a1, on the extracted quad with the
+The rows below are not met in the CI run of commit ad30404, on the extracted quad with the
 column on the schematic, and each stands in signoff/pending. The first
 four carry their best figure and the attempts recorded in the design
 failures record, where analysis and three attempts show them out of reach.
@@ -883,7 +893,8 @@ The last is open work, since no bench loads COL with the drawn quads yet.
      - A 1 to 2 mV tail through VBN and VBP after a dark read.
    * - Pixels cut off at 10 nA (project stretch row)
      - none
-     - 0.233 of the samples' pixels, 0.209 of a sub-array (model)
+     - 0.283 of the samples' pixels (34 of 120, CI run of commit ad30404),
+       0.209 of a sub-array (model, record of commit 170e4a1)
      - Bias spread before trim; see section 7.
    * - Column bus of the drawn quads (not yet on the benches)
      - COL as the drawn column loads it

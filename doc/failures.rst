@@ -635,7 +635,8 @@ changed the order in which ngspice draws the devices' mismatch, so the 30
 fixed-seed samples became a new draw. The bias spread of pixel 1 moved from
 1.45 to 1.00 mV and the cut-off count from 32 to 25 of 120 with no change to
 the quad, and the PD-line devices of 2.27 moved them again, to 1.10 mV and
-28 of 120. Figures before and after that change are not compared as a design
+28 of 120. The two devices of the park level's restore device (1.32) moved
+them once more, to 1.31 mV and 34 of 120. Figures before and after that change are not compared as a design
 result.
 
 2.26 Model decks behind the array load
