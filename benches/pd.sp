@@ -59,7 +59,7 @@ Xctl  vdd 0 vrst rst_n int int_n gn gn_n piaq_array_controls
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vdd) v(pd) v(vpark) v(det1) v(det2) v(det3) v(det4)
+save i(vdd) i(vrst) v(pd) v(vpark) v(det1) v(det2) v(det3) v(det4)
 
 * Times are tstart3 + 12 us, the sleeps' last milliseconds and the held
 * wake state's last 7 us from the parameters above. The step limit is coarse
@@ -69,16 +69,20 @@ tran 20n 66.699667m 0 2u
 meas tran supply_awake avg i(vdd) from=66.692667m to=66.699667m
 meas tran supply_first avg i(vdd) from=32.353333m to=33.353333m
 meas tran supply_second avg i(vdd) from=65.686667m to=66.686667m
+meas tran reset_first avg i(vrst) from=32.353333m to=33.353333m
+meas tran reset_second avg i(vrst) from=65.686667m to=66.686667m
 meas tran vpark_first find v(vpark) at=33.353333m
 meas tran vpark_second find v(vpark) at=66.686667m
 let awake_ua = -supply_awake * 1e6
 let first_na = -supply_first * 1e9
 let second_na = -supply_second * 1e9
 let worst_na = max(first_na, second_na)
+let vrst_na = max(-reset_first, -reset_second) * 1e9
 echo "awake_ua = $&awake_ua"
 echo "first_na = $&first_na"
 echo "second_na = $&second_na"
 echo "current_na = $&worst_na"
+echo "vrst_na = $&vrst_na"
 echo "vpark_first_v = $&vpark_first"
 echo "vpark_second_v = $&vpark_second"
 wrdata pd.txt v(det1) v(det2) v(det3) v(det4) v(pd)

@@ -169,10 +169,12 @@ The conditions below hold for every figure of section 4.
      - 40 MHz
    * - Column
      - 72 quads on the column bus, 2 pF output bus. The benches put 1.2 pF
-       on COL, an estimate that the drawn quad exceeds. Its extraction gives
-       41 fF of wiring a quad (21 fF of it to VRST and 12 fF to VSS), and
-       its eight select-switch drains add about 10 fF, so the column's
-       other 71 quads present about 3.5 pF.
+       on COL, an estimate that the drawn quad exceeds. Its extraction (the
+       extracted netlist of the CI run of commit ad30404) gives 41 fF of
+       wiring a quad, 21 fF of it to VRST and 12 fF to VSS. Its eight
+       select-switch drains add about 10 fF (1.2 fF each in an AC run of
+       one 2/0.6 um switch at tt), so the column's other 71 quads present
+       about 3.5 pF.
    * - Control drivers
      - 0 to VDD through 1 kOhm with 2 ns edges in every bench
 
