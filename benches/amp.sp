@@ -73,6 +73,10 @@ IAC1    DET1    DETCOM  DC 0 AC 1n
 * Gmin stepping from the start converges.
 .option noopiter
 
+* The column's other quads on COL, last so that the design's mismatch
+* draws stay where they were.
+Xcolumn  VDD VSS COL VRST INT INT_N  piaq_array_column
+
 .control
 set num_threads=1
 save v(DET1) v(xquad.gate1)

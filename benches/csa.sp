@@ -74,6 +74,10 @@ Rdc     COL     CSAOUT  10Meg
 .option itl1=1000
 .nodeset v(col)=1.6 v(csaout)=1.6 v(otaout)=1.6 v(xfb.cf)=1.6
 
+* The column's other quads as drawn, and the channel's own quad, whose
+* wiring and other select devices the schematic pixel leaves out.
+Xcolumn  VDD 0 COL VRST INT INT_N  piaq_array_column quads=72
+
 * ----------------------------------------------------------------------------
 * Loop gain
 * ----------------------------------------------------------------------------

@@ -46,6 +46,10 @@ Xd4   det4 detcom piaq_detector iph=70n
 Xarr  vdd 0 col out vbn vpark pd pd_n vref piaq_array
 Xctl  vdd 0 vrst rst_n int int_n gn gn_n piaq_array_controls
 
+* The column's other quads on COL, last so that the design's mismatch
+* draws stay where they were.
+Xcolumn  vdd 0 col vrst int int_n  piaq_array_column
+
 .control
 set num_threads=1
 set wr_singlescale

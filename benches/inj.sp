@@ -87,6 +87,10 @@ IAC4    DETD4   DETCOM  DC 0 AC 0
 * Gmin stepping from the start converges.
 .option noopiter
 
+* The column's other quads on COL, last so that the design's mismatch
+* draws stay where they were.
+Xcolumn  VDD VSS COL VRST INT INT_N  piaq_array_column
+
 .control
 set num_threads=1
 save vam1#branch vam2#branch vam3#branch vam4#branch v(DETD1) v(DETD2) v(DETD3) v(DETD4)

@@ -32,11 +32,11 @@ lin bench: output against photocurrent at a fixed integration time
 .param tintend  = {trelease + tint}
 .param thold    = {tintend + tclk}
 .param tslot    = {thold + 4 * tclk}
-.param tcrstend = {tslot + 4 * tclk}
+.param tcrstend = {tslot + 6 * tclk}
 .param tsel     = {tcrstend + tclk}
 .param tselend  = {tsel + 5 * tclk}
 .param tpixend  = {tselend + 20 * tclk}
-.param tcrst2   = {tpixend + 4 * tclk}
+.param tcrst2   = {tpixend + 6 * tclk}
 .param tsel2    = {tcrst2 + tclk}
 .param tselend2 = {tsel2 + 5 * tclk}
 .param tstop    = {tselend2 + tclk}
@@ -104,6 +104,10 @@ Xctl  vdd 0 vrst rst_n int int_n gn gn_n piaq_array_controls
 * the extracted quad at slow_cold, and the fallback transient op stopped on
 * a timestep too small. Gmin stepping from the start converges.
 .option noopiter
+
+* The column's other quads on COL, last so that the design's mismatch
+* draws stay where they were.
+Xcolumn  vdd 0 col vrst int int_n  piaq_array_column
 
 .control
 set num_threads=1

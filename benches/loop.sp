@@ -83,6 +83,10 @@ IPROBE4 0       OUT4    DC 0 AC 0
 * Gmin stepping from the start converges.
 .option noopiter
 
+* The column's other quads on COL, last so that the design's mismatch
+* draws stay where they were.
+Xcolumn  VDD VSS COL VRST INT INT_N  piaq_array_column
+
 .control
 set num_threads=1
 save v(OUT1) v(DET1) vprobe1#branch

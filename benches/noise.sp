@@ -82,6 +82,10 @@ Xctl    vdd 0 vrst rst_n int int_n gn gn_n piaq_array_controls
 Btemp   kelvin 0 V = temper + 273.15
 Rtemp   kelvin 0 1
 
+* The column's other quads on COL, last so that the design's mismatch
+* draws stay where they were.
+Xcolumn  vdd 0 col vrst int int_n  piaq_array_column
+
 .control
 set num_threads=1
 

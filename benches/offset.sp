@@ -73,6 +73,10 @@ Xdet4   DET4 DETCOM piaq_detector iph={iph_run}
 * Gmin stepping from the start converges.
 .option noopiter
 
+* The column's other quads on COL, last so that the design's mismatch
+* draws stay where they were.
+Xcolumn  VDD VSS COL VRST INT INT_N  piaq_array_column
+
 .control
 set num_threads=1
 save v(DET1) v(DET2) v(DET3) v(DET4)

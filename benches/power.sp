@@ -74,6 +74,10 @@ Xdet4   DET4 DETCOM piaq_detector iph=100n
 * Gmin stepping from the start converges.
 .option noopiter
 
+* The column's other quads on COL, last so that the design's mismatch
+* draws stay where they were.
+Xcolumn  VDD VSS COL VRST INT INT_N  piaq_array_column
+
 .control
 set num_threads=1
 save vddq#branch v(VDDQ) v(DET1)

@@ -30,9 +30,10 @@ Rgate   GATES   GATE    1k
 * ----------------------------------------------------------------------------
 * A first read moves the column to the dark level, the pixel is reset
 * again, and the read slot from 1250 ns is the one written out: CRST for
-* four clocks, then 200 ns with both low and 400 ns of SEL. The sequencer
-* gives one clock and five, but the windows are stretched here so that a
-* settling time longer than the slot is measured, not cut off.
+* six clocks, as the sequencer gives it, then 200 ns with both low and
+* 400 ns of SEL. The sequencer gives one clock and five, but these windows
+* are stretched here so that a settling time longer than the slot is
+* measured, not cut off.
 Vpd     PDS     0       0
 Rpd     PDS     PD      1k
 Vpdn    PDNS    0       {vctrl}
@@ -48,9 +49,9 @@ Vint    INTS    0       PWL(0 {vctrl} 500n {vctrl} 502n 0 775n 0 777n {vctrl} 12
 Rint    INTS    INT     1k
 Vintn   INTNS   0       PWL(0 0 500n 0 502n {vctrl} 775n {vctrl} 777n 0 1250n 0 1252n {vctrl})
 Rintn   INTNS   INT_N   1k
-Vcrst   CRSTS   0       PWL(0 {vctrl} 600n {vctrl} 602n 0 1250n 0 1252n {vctrl} 1350n {vctrl} 1352n 0)
+Vcrst   CRSTS   0       PWL(0 {vctrl} 600n {vctrl} 602n 0 1250n 0 1252n {vctrl} 1400n {vctrl} 1402n 0)
 Rcrst   CRSTS   CRST    1k
-Vsel    SELS    0       PWL(0 0 625n 0 627n {vctrl} 750n {vctrl} 752n 0 1550n 0 1552n {vctrl} 1950n {vctrl} 1952n 0)
+Vsel    SELS    0       PWL(0 0 625n 0 627n {vctrl} 750n {vctrl} 752n 0 1600n 0 1602n {vctrl} 2000n {vctrl} 2002n 0)
 Rsel    SELS    SEL     1k
 
 * ----------------------------------------------------------------------------
@@ -67,6 +68,10 @@ Xpix    VDD 0 DET GATE VRST COL RST_N INT INT_N SEL GN GN_N    piaq_pixel
 Xcsa    VDD 0 COL CSAOUT VCM CRST GN GN_N VBN VBP PD PD_N      piaq_csa
 Xbuf    VDD 0 CSAOUT out VBP PD PD_N                           piaq_colbuf
 
+* The column's other quads as drawn, and the channel's own quad, whose
+* wiring and other select devices the schematic pixel leaves out.
+Xcolumn  VDD 0 COL VRST INT INT_N  piaq_array_column quads=72
+
 * ----------------------------------------------------------------------------
 * Read slot
 * ----------------------------------------------------------------------------
@@ -75,7 +80,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out) v(sel) v(crst)
-tran 0.1n 1960n 1240n 0.2n
+tran 0.1n 2010n 1240n 0.2n
 wrdata settle.txt v(out) v(sel) v(crst)
 .endc
 

@@ -73,8 +73,8 @@ The blocks are listed below with the file that holds each.
      - the amplifier and four injection paths
    * - Column amplifier
      - ip/piaq_csa.sp
-     - two-stage Miller OTA with reset, feedback of 0.246 pF (high gain)
-       or 0.984 pF (low gain)
+     - two-stage Miller OTA with reset, 70 uA second stage, feedback of
+       0.246 pF (high gain) or 0.984 pF (low gain)
    * - Column buffer
      - ip/piaq_colbuf.sp
      - PMOS source follower, 35 uA
@@ -168,13 +168,14 @@ The conditions below hold for every figure of section 4.
    * - Clock
      - 40 MHz
    * - Column
-     - 72 quads on the column bus, 2 pF output bus. The benches put 1.2 pF
-       on COL, an estimate that the drawn quad exceeds. Its extraction (the
-       extracted netlist of the CI run of commit ad30404) gives 41 fF of
-       wiring a quad, 21 fF of it to VRST and 12 fF to VSS. Its eight
-       select-switch drains add about 10 fF (1.2 fF each in an AC run of
-       one 2/0.6 um switch at tt), so the column's other 71 quads present
-       about 3.5 pF.
+     - 72 quads on the column bus, 2 pF output bus. Each drawn quad puts
+       40.9 fF of wiring on COL (its extracted netlist): 21.2 fF to VRST,
+       1.0 fF to INT, 0.7 fF to VDD and 18.0 fF to VSS and the lines that
+       hold still through the reads. Its eight select devices add their
+       junctions, and its two Metal4 lines 13.2 Ohm. The column's other 71
+       quads present 3.6 pF (AC run of the array include at tt), about
+       3.7 pF with the channel's own quad and the amplifier's input. Every
+       bench carries that load.
    * - Control drivers
      - 0 to VDD through 1 kOhm with 2 ns edges in every bench
 
@@ -222,14 +223,14 @@ gate is released before the park switches close.
      - 0.1 us
      - RST_N
    * - Read signal, each pixel
-     - 250 ns
-     - RST_N, a CRST pulse, then SEL of that pixel
+     - 300 ns
+     - RST_N, CRST for 150 ns, then SEL of that pixel for 125 ns
    * - Pixel reset
      - 0.5 us
      - RST_N, INT
    * - Read reset level, each pixel
-     - 250 ns
-     - RST_N, a CRST pulse, then SEL of that pixel
+     - 300 ns
+     - RST_N, CRST for 150 ns, then SEL of that pixel for 125 ns
 
 A start is taken only after 10 us of sleep, and a start during a frame or an
 earlier part of the sleep is ignored. The 10 us gives the park level time to
@@ -237,7 +238,9 @@ lift a dark column's gates. The Park state after reset sets the pass gate of
 the park level from its copy before the first sleep. A pixel's output is its
 signal read minus its reset-level read, which removes the VRST to VCM
 pedestal and the column amplifier's offset. The awake part of a frame with
-the nominal count lasts 345 clocks (8.6 us), the sum of the states above.
+the nominal count lasts 361 clocks (9.0 us), the sum of the states above.
+CRST lasts six clocks so that the column amplifier's reset loop settles on
+the 3.7 pF bus before each read (design failure 1.33).
 
 The sequencer's ports are given below.
 
@@ -298,8 +301,9 @@ reasons, and stretch rows gate nothing.
 
 Every bench that holds the quad simulates the drawn quad's extraction and
 the extracted reset-level decoupling, with the column amplifier, buffer and
-bias tree on the schematic. The column's own benches (csa, settle) load the
-bus with one schematic pixel. The model row compares the model with the
+bias tree on the schematic. Every bench carries the column's other 71
+quads on COL as the drawn quad's extraction gives them, and the column's
+own benches (csa, settle) read one schematic pixel on that bus. The model row compares the model with the
 same chain, the sequencer rows come from the RTL in Icarus and from the
 routed sequencer. In the CI run of commit ad30404 signoff/piaq.toml ended
 SIGNOFF OPEN, with only the device-stress row failing and listed in
@@ -622,7 +626,7 @@ histogram shows the biases of the sub-array (model) and of the samples
 =======
 
 The pixel stage draws its active power only while the channel is awake,
-for 345 clocks (8.6 us) of a frame with the nominal count, and sleeps on its
+for 361 clocks (9.0 us) of a frame with the nominal count, and sleeps on its
 power-down current for the rest of the frame. The average pixel-stage power
 at a frame rate f is therefore
 
@@ -848,7 +852,9 @@ The following are not simulated:
   SEL4
 * the other columns, the output multiplexer and the chip's output driver;
   the column's other 71 quads are lumped kit devices on the shared lines
-  (array include), with their pixels dark, bright or half and half
+  (array include), with their pixels dark, bright or half and half, and on
+  COL the drawn quad's extracted capacitance and select devices in four
+  sections of line
 * mismatch of the column amplifier, the buffer and the bias tree; the 30
   mismatch samples vary the quad alone
 * the column amplifier, buffer and bias tree as drawn; they are simulated on
@@ -861,10 +867,9 @@ The following are not simulated:
 =============
 
 The rows below are not met in the CI run of commit ad30404, on the extracted quad with the
-column on the schematic, and each stands in signoff/pending. The first
-four carry their best figure and the attempts recorded in the design
-failures record, where analysis and three attempts show them out of reach.
-The last is open work, since no bench loads COL with the drawn quads yet.
+column on the schematic, and each stands in signoff/pending. Each carries
+its best figure and the attempts recorded in the design failures record,
+where analysis and three attempts show it out of reach.
 
 .. list-table::
    :header-rows: 1
@@ -891,17 +896,11 @@ The last is open work, since no bench loads COL with the drawn quads yet.
        261 uV.
    * - Column settling (stretch)
      - 125 ns
-     - 107 to 159 ns (fast_hot, high gain worst)
-     - A 1 to 2 mV tail through VBN and VBP after a dark read.
+     - 121 to 285 ns (fast_hot, high gain worst)
+     - A 1 to 8 mV tail through VBN and VBP after a dark read, larger
+       since the second stage doubled for the bus (design failure 1.33).
    * - Pixels cut off at 10 nA (project stretch row)
      - none
      - 0.283 of the samples' pixels (34 of 120, CI run of commit ad30404),
        0.209 of a sub-array (model, record of commit 170e4a1)
      - Bias spread before trim; see section 7.
-   * - Column bus of the drawn quads (not yet on the benches)
-     - COL as the drawn column loads it
-     - 1.2 pF on the benches, about 3.5 pF from the drawn quad's
-       extraction
-     - The column amplifier's reset loop and the reset timing were sized
-       for 1.2 pF. The frame, lin, csa, settle and model benches do not yet
-       load COL with the drawn quads.

@@ -411,6 +411,40 @@ under its copy. The pd bench then reads 15.1 nA at fast_hot, 11.8 nA at tt
 and 9.7 nA at slow_cold in both sleeps, and the wake after the second sleep
 takes 1.27 to 1.38 us.
 
+1.33 Column reset on the drawn bus
+----------------------------------
+
+The column amplifier's reset loop and its four clocks of CRST were sized
+for a 1.2 pF bus. The drawn quad's extraction puts 3.6 pF on COL for the
+column's other 71 quads (2.29). On that bus the reset loop, with 2.5 kOhm
+of reset switch and a 35 uA second stage, had 44 degrees of margin at
+fast_hot and was still ringing when CRST fell. COL's residue reaches the
+output multiplied by the bus over the feedback capacitor, about 15, and it
+followed the previous read's swing, so a read after a dark reset-level read
+landed 40 to 60 mV high. The frame bench at tt read 0.918 to 0.949 V
+(signoff sim, frame bench on the drawn bus, before the fix). A column deck
+of three reads (a 1.1 V read, then two empty reads), run by hand and not
+kept among the benches, gave 10 to 61 mV between the two empty reads over
+corners and gains. Each change was tried
+on it and on the csa bench. A reset switch four times wider alone: 1.2 to
+75 mV, the high-gain loop at 49 degrees. Twice the second-stage current
+alone: 0.9 to 44 mV. Six clocks of CRST alone: 0.4 to 19 mV. The first two
+together: 1 to 17 mV at 61 to 72 degrees, and with six clocks of CRST
+0.01 to 0.6 mV. The read phase then settled too slowly, since the bus
+lowers the feedback factor in high gain from 0.14 to 0.059, and the first
+read lost 2 %. The fix is a 70 uA second stage, a reset switch of 8 um, a
+31 fF Miller capacitor in place of 83 fF with XCCR raised to keep the reset
+crossover, and six clocks of CRST, which make each read slot 12 clocks and
+the awake part of a frame 361 clocks. The reset loop has 64 to 78 degrees,
+the read loop 78 to 82 degrees at 10 to 13 MHz (csa bench), the three-read
+deck 0.3 mV at most, and the frame bench at tt reads 0.981 to 0.985 V.
+Two figures moved the wrong way and were not traced further. The model
+bench's agreement went from 0.07 to 0.10 % to 0.61 to 0.65 %, since the
+column gain that the model takes from its charge-step column bench is about
+0.6 % above the chain's on the same bus. The settle bench's tail through
+VBN (1.16) grows with the sink's width, 121 to 285 ns against 107 to 159 ns
+on 1.2 pF.
+
 2 Benches
 =========
 
@@ -668,3 +702,17 @@ drift of 1.32. Both figures now come from one bench that runs the
 sequencer through three frames with two 33 ms sleeps. The clock stops just
 after the third start, which holds the wake state while the loop settles,
 and the wake-up is taken from the last release.
+
+2.29 Column bus as a plain capacitor
+------------------------------------
+
+The array include put 1.2 pF from COL to VSS, an estimate of wire and
+switch junctions, and the csa and settle benches loaded the bus with one
+schematic pixel. The drawn quad's extraction gives 40.9 fF of wiring a
+quad, half of it to VRST, and its eight select devices add their
+junctions, 3.6 pF for 71 quads in an AC run of the new load at tt. Every
+bench now carries the column's other quads on COL as the extraction gives
+them: the capacitance to VRST, INT, INT_N, VDD and VSS, the select devices
+as kit devices, and 13.2 Ohm of Metal4 line a quad in four sections. The
+instance comes last in each deck, so the design's mismatch draws stay
+where they were.

@@ -31,9 +31,9 @@ module piaq_sequencer (
     localparam int FIRST_WAKE_CLOCKS = 400;
     localparam int RESET_CLOCKS      = 20;
     localparam int HOLD_CLOCKS       = 4;
-    localparam int SLOT_CLOCKS       = 10;
-    localparam int CRST_CLOCKS       = 4;
-    localparam int SEL_FIRST_CLOCK   = 5;
+    localparam int SLOT_CLOCKS       = 12;
+    localparam int CRST_CLOCKS       = 6;   // the column's reset settles on its bus
+    localparam int SEL_FIRST_CLOCK   = 7;
 
     typedef enum logic [3:0] {
         PARK,

@@ -16,7 +16,7 @@ from piaq.gmid import lookup  # noqa: E402
 # ----------------------------------------------------------------------------
 
 VBN_DENSITY = 1e-6 / 2.5       # A per um of W at L=2u on VBN
-BUS = 1.2e-12                  # column bus
+BUS = 72 * 51e-15              # column bus: each drawn quad's 41 fF of wiring and select junctions
 PIXEL_HIGH, PIXEL_LOW = 0.25e-12, 1.0e-12
 INPUT = 0.03e-12               # input pair gates and switch junctions
 FEEDBACK_UNIT = 0.246e-12      # centres the frame transfer between the corners
@@ -25,9 +25,9 @@ SWING = 1.1                    # VRST minus VCM, a dark pixel
 TAIL = 8e-6
 PAIR_GM_ID, PAIR_L = 15.0, 1.0
 MIRROR_GM_ID, MIRROR_L = 10.0, 0.6
-SECOND = 35e-6
-CROSSOVER_HIGH = 16e6          # loop crossover, integrating, high gain
-CROSSOVER_LOW = 17e6           # loop crossover, integrating, low gain
+SECOND = 70e-6                 # second pole over the bus in reset
+CROSSOVER_HIGH = 18e6          # loop crossover, integrating, high gain
+CROSSOVER_LOW = 14.2e6         # loop crossover, integrating, low gain
 CROSSOVER_RESET = 17e6         # loop crossover with the reset switch closed
 
 MIM_AREA, MIM_EDGE = 1.5e-15, 40e-18   # F/um2 and F/um of cap_cmim
@@ -114,14 +114,14 @@ def main():
         f"{CROSSOVER_RESET / 1e6:.0f} MHz at unity feedback in reset")
     load = BUS + INPUT
     nulling = (1 + load / (mim_value(side) + mim_value(side_reset))) / gm6
-    null_w = math.floor(NMOS_RON_1U / nulling * 2) / 2
+    null_w = max(0.5, round(NMOS_RON_1U / nulling * 2) / 2)
     row("XMCR", f"W={null_w}u L=0.6u", f"{NMOS_RON_1U / null_w / 1e3:.0f} kOhm nulls the "
         "second pole with the bus as load")
 
     # ------------------------------------------------------------------------
     # Switches
     # ------------------------------------------------------------------------
-    reset_w = 2.0
+    reset_w = 8.0
     reset_ron = NMOS_RON_1U / reset_w
     row("XMRS", f"W={reset_w}u L=0.6u", f"{reset_ron / 1e3:.1f} kOhm, {reset_ron * low * 1e9:.1f} ns "
         f"on the low-gain capacitors, pole at {1 / (2 * math.pi * reset_ron * load) / 1e6:.0f} MHz "
@@ -132,7 +132,7 @@ def main():
     row("XMCC", "W=4u L=0.6u", "PMOS on N1, which sits 2.1 to 2.9 V over corners")
     row("XMCK,GK", "W=1u L=0.6u", "only hold the unused capacitors on OUT")
     row("XM5S", "W=4u L=0.6u", "power-down switch, 4 mV at 8 uA")
-    row("XM7S", "W=20u L=0.6u", "power-down switch, 4 mV at 35 uA")
+    row("XM7S", "W=40u L=0.6u", "power-down switch, 4 mV at 70 uA")
     row("XMPN", "W=1u L=0.6u", "parks N1 at VCM in power-down")
     keeper = 2 * 0.5e6
     row("XMK0,1", "2 x W=0.5u L=20u", f"about {keeper / 1e6:.0f} MOhm, "

@@ -9,5 +9,5 @@ localparam int WAKE_CLOCKS       = 120;
 localparam int FIRST_WAKE_CLOCKS = 400;
 localparam int RESET_CLOCKS      = 20;
 localparam int HOLD_CLOCKS       = 4;
-localparam int CRST_CLOCKS       = 4;
+localparam int CRST_CLOCKS       = 6;
 localparam int SEL_CLOCKS        = 5;

@@ -12,11 +12,9 @@
 .param dark_b = {share > 0.75 ? 1 : 0}
 
 * ----------------------------------------------------------------------------
-* Column and output buses
+* Output bus
 * ----------------------------------------------------------------------------
-* 71 quads of 4 select-switch junctions each, plus 4.3 mm of bus wire at
-* about 0.2 fF/um. The output bus is the column multiplexer and its wire.
-Ccol    COL     VSS  1.2p
+* The column multiplexer and its wire. COL's load is piaq_array_column.
 Cout    OUTBUS  VSS  2p
 
 * ----------------------------------------------------------------------------
@@ -120,3 +118,50 @@ Cgn     GN     VSS  0.86p
 Cgn_n   GN_N   VSS  0.86p
 
 .ends piaq_array_controls
+
+* ----------------------------------------------------------------------------
+* COL: the other quads of the column, as drawn
+* ----------------------------------------------------------------------------
+* Each quad's share is its own extraction (capacitance only): 40.9 fF of
+* wiring on COL, of which 21.16 fF to VRST, 1.00 fF to INT, 0.05 fF to
+* INT_N and 0.72 fF to VDD. The other 18.0 fF go to VSS, the quad's
+* internal nodes and the lines that hold still through the reads (PD_N, GN,
+* GN_N, RST_N, the other quads' SEL). Its 8 select devices of 2u/0.6u, gate
+* on the quad's SEL at VSS, add their junctions and overlaps as kit devices.
+* The line resistance is that of the quad's two 0.2 um Metal4 lines of
+* 60 um in parallel at 88 mOhm/sq, 13.2 Ohm a quad. The bus is four
+* sections of a quarter of the quads each, with the channel's own quad and
+* the column amplifier at the near end. Dark pixels' storage nodes, the
+* select devices' far sides, sit at VRST.
+.subckt piaq_array_column VDD VSS COL VRST INT INT_N quads=71
+.param nq = {quads/4}
+Edark  dark  VSS  VRST  VSS  1
+R1   COL  c1  {nq*13.2}
+R2   c1   c2  {nq*13.2}
+R3   c2   c3  {nq*13.2}
+R4   c3   c4  {nq*13.2}
+XS1  c1  VSS  dark  VSS  sg13_hv_nmos w={nq*16u} l=0.6u ng=1 ad={nq*5.44p} as={nq*5.44p} pd={nq*37.44u} ps={nq*37.44u} $ 8 select devices of 2u a quad
+XS2  c2  VSS  dark  VSS  sg13_hv_nmos w={nq*16u} l=0.6u ng=1 ad={nq*5.44p} as={nq*5.44p} pd={nq*37.44u} ps={nq*37.44u}
+XS3  c3  VSS  dark  VSS  sg13_hv_nmos w={nq*16u} l=0.6u ng=1 ad={nq*5.44p} as={nq*5.44p} pd={nq*37.44u} ps={nq*37.44u}
+XS4  c4  VSS  dark  VSS  sg13_hv_nmos w={nq*16u} l=0.6u ng=1 ad={nq*5.44p} as={nq*5.44p} pd={nq*37.44u} ps={nq*37.44u}
+Cr1  c1  VRST   {nq*21.16f}
+Cr2  c2  VRST   {nq*21.16f}
+Cr3  c3  VRST   {nq*21.16f}
+Cr4  c4  VRST   {nq*21.16f}
+Ci1  c1  INT    {nq*1.00f}
+Ci2  c2  INT    {nq*1.00f}
+Ci3  c3  INT    {nq*1.00f}
+Ci4  c4  INT    {nq*1.00f}
+Cn1  c1  INT_N  {nq*0.05f}
+Cn2  c2  INT_N  {nq*0.05f}
+Cn3  c3  INT_N  {nq*0.05f}
+Cn4  c4  INT_N  {nq*0.05f}
+Cd1  c1  VDD    {nq*0.72f}
+Cd2  c2  VDD    {nq*0.72f}
+Cd3  c3  VDD    {nq*0.72f}
+Cd4  c4  VDD    {nq*0.72f}
+Cg1  c1  VSS    {nq*18.0f}
+Cg2  c2  VSS    {nq*18.0f}
+Cg3  c3  VSS    {nq*18.0f}
+Cg4  c4  VSS    {nq*18.0f}
+.ends piaq_array_column

@@ -21,6 +21,7 @@ Xbias   vdd 0 ibias vref pd pd_n vbn vbp vpark piaq_bias
 Xarr    vdd 0 col out vbn vpark pd pd_n vref piaq_array
 Vcm     vcm_src   0  1.6
 Rcm     vcm_src   col  1k
+* COL is held here and carries no charge, so the column's quads are left off.
 
 .option noopiter
 

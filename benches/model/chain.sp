@@ -24,11 +24,11 @@ PIAQ model: transistor chain at one photocurrent, as the lin bench drives it
 .param tintend  = {trelease + tint}
 .param thold    = {tintend + tclk}
 .param tslot    = {thold + 4 * tclk}
-.param tcrstend = {tslot + 4 * tclk}
+.param tcrstend = {tslot + 6 * tclk}
 .param tsel     = {tcrstend + tclk}
 .param tselend  = {tsel + 5 * tclk}
 .param tpixend  = {tselend + 20 * tclk}
-.param tcrst2   = {tpixend + 4 * tclk}
+.param tcrst2   = {tpixend + 6 * tclk}
 .param tsel2    = {tcrst2 + tclk}
 .param tselend2 = {tsel2 + 5 * tclk}
 .param tstop    = {tselend2 + tclk}
@@ -91,6 +91,10 @@ Xarr  vdd 0 col out vbn vpark pd pd_n vref piaq_array
 Xctl  vdd 0 vrst rst_n int int_n gn gn_n piaq_array_controls
 
 .option noopiter
+
+* The column's other quads on COL, last so that the design's mismatch
+* draws stay where they were.
+Xcolumn  vdd 0 col vrst int int_n  piaq_array_column
 
 .control
 set num_threads=1

@@ -27,11 +27,11 @@ PIAQ model: charge transfer of the column amplifier and buffer
 .param tintend  = {trelease + tint}
 .param thold    = {tintend + tclk}
 .param tslot    = {thold + 4 * tclk}
-.param tcrstend = {tslot + 4 * tclk}
+.param tcrstend = {tslot + 6 * tclk}
 .param tsel     = {tcrstend + tclk}
 .param tselend  = {tsel + 5 * tclk}
 .param tpixend  = {tselend + 20 * tclk}
-.param tcrst2   = {tpixend + 4 * tclk}
+.param tcrst2   = {tpixend + 6 * tclk}
 .param tsel2    = {tcrst2 + tclk}
 .param tselend2 = {tsel2 + 5 * tclk}
 .param tstop    = {tselend2 + tclk}
@@ -45,6 +45,8 @@ Vref    vref_src  0  1.2
 Rref    vref_src  vref  1k
 Vcm     vcm_src   0  1.6
 Rcm     vcm_src   vcm  1k
+Vrst    vrst_src  0  2.7
+Rrst    vrst_src  vrst  1k
 Ibias   0  ibias  1u
 
 * ----------------------------------------------------------------------------
@@ -67,6 +69,8 @@ Rsel1   sel1_src  sel1   1k
 Rstep   step_src  step   1k
 Rgn     gn_src    gn     1k
 Rgn_n   gn_n_src  gn_n   1k
+Rint    low_src   int    1k
+Rint_n  high_src  int_n  1k
 Vstop   stop_probe 0  {tstop}
 
 * ----------------------------------------------------------------------------
@@ -76,6 +80,9 @@ Xcsa    vdd 0 col csaout vcm crst gn gn_n vbn vbp pd pd_n piaq_csa
 Xbuf    vdd 0 csaout out vbp pd pd_n piaq_colbuf
 Xbias   vdd 0 ibias vref pd pd_n vbn vbp vpark piaq_bias
 Xarr    vdd 0 col out vbn vpark pd pd_n vref piaq_array
+Xdec    vrst 0 piaq_refcap
+* The column's other quads on COL, with INT low as in the reads.
+Xcolumn vdd 0 col vrst int int_n piaq_array_column
 
 * the selected pixel
 %UNITS%

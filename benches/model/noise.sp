@@ -49,6 +49,10 @@ Xd2     det2 detcom piaq_detector_quiet iph=100n
 Xd3     det3 detcom piaq_detector_quiet iph=100n
 Xd4     det4 detcom piaq_detector_quiet iph=100n
 
+* The column's other quads on COL, last so that the design's mismatch
+* draws stay where they were.
+Xcolumn  vdd 0 colq vrst int int_n  piaq_array_column
+
 .control
 set num_threads=1
 set wr_singlescale

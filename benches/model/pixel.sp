@@ -26,11 +26,11 @@ PIAQ model: dark pixel 1 through the chain's reset, integration and reads
 .param tintend  = {trelease + tint}
 .param thold    = {tintend + tclk}
 .param tslot    = {thold + 4 * tclk}
-.param tcrstend = {tslot + 4 * tclk}
+.param tcrstend = {tslot + 6 * tclk}
 .param tsel     = {tcrstend + tclk}
 .param tselend  = {tsel + 5 * tclk}
 .param tpixend  = {tselend + 20 * tclk}
-.param tcrst2   = {tpixend + 4 * tclk}
+.param tcrst2   = {tpixend + 6 * tclk}
 .param tsel2    = {tcrst2 + tclk}
 .param tselend2 = {tsel2 + 5 * tclk}
 .param tstop    = {tselend2 + tclk}
@@ -92,6 +92,10 @@ Xdet3   DET3 DETCOM piaq_detector iph={iph}
 Xdet4   DET4 DETCOM piaq_detector iph={iph}
 
 .option noopiter
+
+* The column's other quads on COL, last so that the design's mismatch
+* draws stay where they were.
+Xcolumn  VDD VSS COL VRST INT INT_N  piaq_array_column
 
 .control
 set num_threads=1

@@ -81,6 +81,10 @@ IGATE   0       %GATE%  DC 0 AC 0
 
 .option noopiter
 
+* The column's other quads on COL, last so that the design's mismatch
+* draws stay where they were.
+Xcolumn  VDD VSS COL VRST INT INT_N  piaq_array_column
+
 .control
 set num_threads=1
 

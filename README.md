@@ -29,7 +29,7 @@ The datasheet, doc/datasheet.rst, gives the ports, operating conditions, frame t
 
 ## 2 Results
 
-The table gives every row of the specification and every project row with its limit, the worst figure over the corners and samples that the row runs, where that figure was found, its source and the run that made it. Every bench that holds the quad simulates the drawn quad's extraction and the extracted reset-level decoupling, with the column amplifier, buffer and bias tree on the schematic. The column's own benches load the bus with one schematic pixel. Every bench puts 1.2 pF on COL, where the drawn quad's extraction gives about 3.5 pF for the column's other 71 quads, so the channel on the drawn bus is still open in signoff/pending. The table is written by doc/results_table.py from the run's spec table. In that run signoff/piaq.toml ended SIGNOFF OPEN, with only the device-stress row failing and listed in signoff/pending, and signoff/quad.toml ended SIGNOFF PASS. Stretch rows gate nothing.
+The table gives every row of the specification and every project row with its limit, the worst figure over the corners and samples that the row runs, where that figure was found, its source and the run that made it. Every bench that holds the quad simulates the drawn quad's extraction and the extracted reset-level decoupling, with the column amplifier, buffer and bias tree on the schematic. Every bench carries the column's other 71 quads on COL as the drawn quad's extraction gives them, 3.6 pF with their select devices and line resistance, and the column's own benches read one schematic pixel on that bus. The table is written by doc/results_table.py from the run's spec table. In that run signoff/piaq.toml ended SIGNOFF OPEN, with only the device-stress row failing and listed in signoff/pending, and signoff/quad.toml ended SIGNOFF PASS. Stretch rows gate nothing.
 
 | Row | Limit | Worst | Corner | Source | Status | Run |
 |---|---|---|---|---|---|---|
