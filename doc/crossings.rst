@@ -14,6 +14,9 @@ extracted and the column amplifier, buffer and bias tree on the schematic.
 The wake and pd benches were run again at every crossing, with the same
 commands, on the tree of commit 9c24d4a, which adds the park level's restore
 device and runs the pd bench over sequenced frames and 33 ms sleeps.
+The csa and settle benches were run again at every crossing, with the same
+commands, on the tree that carries the column's drawn bus on COL and the
+column amplifier and reset timing mended for it (design failure 1.33).
 The passive corners come from crossings/piaq_passives.toml, which adds them
 to the channel's configuration outside CI.
 
@@ -59,8 +62,8 @@ The crossings are named as follows.
 
 The table gives each bench's row figure at each crossing, with the worst
 over the values that the row runs. Every binding row holds at every
-crossing. The stretch row column_settling is missed at four of the five, as
-it is at the corners, and stays listed as pending.
+crossing. The stretch row column_settling is missed at all five, as it is
+at the corners, and stays listed as pending.
 
 .. list-table::
    :header-rows: 1
@@ -89,18 +92,18 @@ it is at the corners, and stays listed as pending.
      - 73.0
    * - Column phase margin, deg (csa)
      - 45 min
-     - 68.5
-     - 65.3
-     - 64.4
-     - 65.5
-     - 66.3
+     - 75.0
+     - 72.6
+     - 70.8
+     - 72.2
+     - 72.6
    * - Column settling, ns (settle)
      - 125 max, stretch
-     - 186
-     - 144
-     - 126
-     - 157
-     - 122
+     - 183
+     - 171
+     - 245
+     - 264
+     - 125
    * - Wake-up, us (wake)
      - 3 max
      - 1.06

@@ -169,12 +169,12 @@ The conditions below hold for every figure of section 4.
      - 40 MHz
    * - Column
      - 72 quads on the column bus, 2 pF output bus. Each drawn quad puts
-       40.9 fF of wiring on COL (its extracted netlist): 21.2 fF to VRST,
-       1.0 fF to INT, 0.7 fF to VDD and 18.0 fF to VSS and the lines that
+       31.4 fF of wiring on COL (its extracted netlist): 4.0 fF to VRST,
+       1.2 fF to INT, 0.8 fF to VDD and 25.4 fF to VSS and the lines that
        hold still through the reads. Its eight select devices add their
        junctions, and its two Metal4 lines 13.2 Ohm. The column's other 71
-       quads present 3.6 pF (AC run of the array include at tt), about
-       3.7 pF with the channel's own quad and the amplifier's input. Every
+       quads present 2.9 pF (AC run of the array include at tt), about
+       3 pF with the channel's own quad and the amplifier's input. Every
        bench carries that load.
    * - Control drivers
      - 0 to VDD through 1 kOhm with 2 ns edges in every bench
@@ -240,7 +240,7 @@ signal read minus its reset-level read, which removes the VRST to VCM
 pedestal and the column amplifier's offset. The awake part of a frame with
 the nominal count lasts 361 clocks (9.0 us), the sum of the states above.
 CRST lasts six clocks so that the column amplifier's reset loop settles on
-the 3.7 pF bus before each read (design failure 1.33).
+the 3 pF bus before each read (design failure 1.33).
 
 The sequencer's ports are given below.
 
@@ -695,7 +695,11 @@ branch's four units take the corners of the inner block, so their centroid
 is the centre of the array, and each pixel's unit sits next to the centre,
 point-symmetric to another pixel's (1 with 4, 2 with 3). Sixteen 12.86 um
 cmim units cover the quad above the transistors, one integration unit and
-three gain units for each pixel.
+three gain units for each pixel. In each pixel band the lines run on Metal4
+along the quad edge, VSS, VDD and VRST on a 0.6 um pitch, and COL 1.8 um
+beyond VRST, so that the column's virtual ground couples 4 fF a quad to
+VRST; on the Metal3 column at the right edge VSS runs between COL and
+VRST.
 
 The figures of `signoff run signoff/quad.toml` on the drawn quad are given
 below, from the CI run of commit 170e4a1 unless the row names another.

@@ -409,11 +409,11 @@ drift of the floating pass gate that DR33 records.
      - Each statement narrowed to what the runs show.
      - datasheet sections 2, 3.1, 5.1, 8 and 13.
    * - DR35
-     - On the drawn quads' 3.7 pF bus the reset loop had not settled within
-       four clocks; tt frames read 0.92 V.
+     - On the drawn 3.7 pF bus the reset loop had not settled in four
+       clocks; tt frames read 0.92 V.
      - high
-     - Extracted bus on every bench; doubled second stage, wider reset
-       switch, six reset clocks.
+     - Extracted bus on every bench; COL off VRST; second stage doubled,
+       wider reset switch, six reset clocks.
      - frame, lin, csa, model rows.
 
 5 Cases of a second reading of the plan

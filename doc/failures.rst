@@ -415,7 +415,7 @@ takes 1.27 to 1.38 us.
 ----------------------------------
 
 The column amplifier's reset loop and its four clocks of CRST were sized
-for a 1.2 pF bus. The drawn quad's extraction puts 3.6 pF on COL for the
+for a 1.2 pF bus. The drawn quad's extraction put 3.6 pF on COL for the
 column's other 71 quads (2.29). On that bus the reset loop, with 2.5 kOhm
 of reset switch and a 35 uA second stage, had 44 degrees of margin at
 fast_hot and was still ringing when CRST fell. COL's residue reaches the
@@ -425,25 +425,36 @@ landed 40 to 60 mV high. The frame bench at tt read 0.918 to 0.949 V
 (signoff sim, frame bench on the drawn bus, before the fix). A column deck
 of three reads (a 1.1 V read, then two empty reads), run by hand and not
 kept among the benches, gave 10 to 61 mV between the two empty reads over
-corners and gains. Each change was tried
-on it and on the csa bench. A reset switch four times wider alone: 1.2 to
-75 mV, the high-gain loop at 49 degrees. Twice the second-stage current
-alone: 0.9 to 44 mV. Six clocks of CRST alone: 0.4 to 19 mV. The first two
-together: 1 to 17 mV at 61 to 72 degrees, and with six clocks of CRST
-0.01 to 0.6 mV. The read phase then settled too slowly, since the bus
-lowers the feedback factor in high gain from 0.14 to 0.059, and the first
-read lost 2 %. The fix is a 70 uA second stage, a reset switch of 8 um, a
-31 fF Miller capacitor in place of 83 fF with XCCR raised to keep the reset
-crossover, and six clocks of CRST, which make each read slot 12 clocks and
-the awake part of a frame 361 clocks. The reset loop has 64 to 78 degrees,
-the read loop 78 to 82 degrees at 10 to 13 MHz (csa bench), the three-read
-deck 0.3 mV at most, and the frame bench at tt reads 0.981 to 0.985 V.
-Two figures moved the wrong way and were not traced further. The model
-bench's agreement went from 0.07 to 0.10 % to 0.61 to 0.65 %, since the
-column gain that the model takes from its charge-step column bench is about
-0.6 % above the chain's on the same bus. The settle bench's tail through
-VBN (1.16) grows with the sink's width, 121 to 285 ns against 107 to 159 ns
-on 1.2 pF.
+corners and gains. Each change was tried on it and on the csa bench. A
+reset switch four times wider alone: 1.2 to 75 mV, the high-gain loop at
+49 degrees. Twice the second-stage current alone: 0.9 to 44 mV. Six clocks
+of CRST alone: 0.4 to 19 mV. The first two together: 1 to 17 mV at 61 to
+72 degrees, and with six clocks of CRST 0.01 to 0.6 mV. The read phase
+then settled too slowly, since the bus lowers the feedback factor in high
+gain from 0.14 to 0.059, and the first read lost 2 %. A 31 fF Miller
+capacitor in place of 83 fF, with XCCR raised to keep the reset crossover,
+brought the read loop to 10 to 13 MHz and the deck to 0.3 mV at most.
+
+The model bench then put the model 0.61 to 0.65 % above the chain. The
+quad's COL line ran 0.6 um from VRST in each pixel band and on the Metal3
+edge column, 21 fF of coupling a quad, 1.5 pF for the column. After
+integration VRST recovers through its 1 kOhm against the column's gain
+capacitors, which high gain holds on it, with a time constant of about
+230 ns, and it was still rising 1.6 mV through the signal read, which the
+coupling carried onto the feedback capacitor. With that coupling moved to
+VSS in the chain's deck the chain agreed within 0.04 %. COL now runs 1.8 um
+beyond VRST on Metal4 and beside VSS on the edge column: 31.4 fF of wiring
+a quad, 4.0 fF of it to VRST, 2.9 pF for 71 quads.
+
+The fix is that line, a 70 uA second stage, a reset switch of 8 um, the
+31 fF Miller capacitor and XCCR of 0.54 pF, and six clocks of CRST, which
+make each read slot 12 clocks and the awake part of a frame 361 clocks. On
+the redrawn bus six clocks are still needed: with four the deck gives 0.9
+to 7.4 mV, with six 0.12 mV at most. The csa bench gives 67 to 81 degrees
+in reset and 76 to 79 degrees in the read, the model bench 0.18 to 0.19 %
+and the frame bench at tt 0.984 to 0.986 V. The settle bench's tail through VBN
+(1.16) grows with the sink's width, 124 to 281 ns against 107 to 159 ns on
+1.2 pF.
 
 2 Benches
 =========
@@ -708,9 +719,10 @@ and the wake-up is taken from the last release.
 
 The array include put 1.2 pF from COL to VSS, an estimate of wire and
 switch junctions, and the csa and settle benches loaded the bus with one
-schematic pixel. The drawn quad's extraction gives 40.9 fF of wiring a
+schematic pixel. The drawn quad's extraction gave 40.9 fF of wiring a
 quad, half of it to VRST, and its eight select devices add their
-junctions, 3.6 pF for 71 quads in an AC run of the new load at tt. Every
+junctions, 3.6 pF for 71 quads in an AC run of the new load at tt (2.9 pF
+since COL was moved off VRST, 1.33). Every
 bench now carries the column's other quads on COL as the extraction gives
 them: the capacitance to VRST, INT, INT_N, VDD and VSS, the select devices
 as kit devices, and 13.2 Ohm of Metal4 line a quad in four sections. The

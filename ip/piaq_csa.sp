@@ -25,21 +25,21 @@ XM4   N1    D3    VDD   VDD  sg13_hv_pmos w=5.3u  l=0.6u ng=1 ad=1.8p  as=1.8p  
 XMPN  N1    PD    INP   VSS  sg13_hv_nmos w=1u    l=0.6u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ park switch
 
 * second stage
-XM6   OUT   N1    VDD   VDD  sg13_hv_pmos w=93u   l=0.6u ng=8  ad=17.7p as=21.2p pd=96u  ps=120u  $ 17.5 x XM4, 70 uA: second pole over the 3.7 pF bus in reset
+XM6   OUT   N1    VDD   VDD  sg13_hv_pmos w=93u   l=0.6u ng=8  ad=17.7p as=21.2p pd=96u  ps=120u  $ 17.5 x XM4, 70 uA: second pole over the 3 pF bus in reset
 XM7   OUT   VBN   S7    VSS  sg13_hv_nmos w=175u  l=2u   ng=16 ad=33.2p as=36.5p pd=181u ps=204u  $ 70 uA, slews 1.1 pC in 16 ns
 XM7S  S7    PD_N  VSS   VSS  sg13_hv_nmos w=40u   l=0.6u ng=4  ad=7.6p  as=10.6p pd=41.5u ps=62.1u $ power-down switch, 4 mV at 70 uA
 
 * Miller capacitor of high gain. The feedback factor on the drawn bus is
-* 0.059, so a small capacitor keeps the read loop fast enough to settle
+* 0.071, so a small capacitor keeps the read loop fast enough to settle
 * within its five clocks of SEL.
-XCC1  N1    OUT   cap_cmim w=4.5u l=4.5u                                                           $ 31 fF, 18 MHz crossover
+XCC1  N1    OUT   cap_cmim w=4.5u l=4.5u                                                           $ 31 fF, 22 MHz crossover
 
-* Added in low gain, where the feedback factor is 2.9 times higher.
-XCC2  CC    OUT   cap_cmim w=7.5u l=7.5u                                                           $ 86 fF, 14 MHz in low gain
+* Added in low gain, where the feedback factor is 2.8 times higher.
+XCC2  CC    OUT   cap_cmim w=7.5u l=7.5u                                                           $ 86 fF, 16 MHz in low gain
 XMCC  N1    GN    CC    VDD  sg13_hv_pmos w=4u    l=0.6u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ on when GN is low
 XMCK  CC    GN    OUT   VSS  sg13_hv_nmos w=1u    l=0.6u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ shorts XCC2 in high gain
 
-* Reset closes the loop at unity feedback onto the column's 3.7 pF bus,
+* Reset closes the loop at unity feedback onto the column's 3 pF bus,
 * which needs eighteen times the high-gain compensation. XCCR is switched
 * on the OUT side, where an NMOS passes, and its channel doubles as the
 * nulling resistor. The keeper holds CR near VCM between resets, so XCCR
@@ -65,7 +65,7 @@ XCF3  CF    OUT   cap_cmim w=12.75u l=12.75u
 XCF4  CF    OUT   cap_cmim w=12.75u l=12.75u
 XMGN  IN    GN_N  CF    VSS  sg13_hv_nmos w=4u    l=0.6u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ on in low gain
 XMGK  CF    GN    OUT   VSS  sg13_hv_nmos w=1u    l=0.6u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ shorts the unused units
-XMRS  IN    CRST  OUT   VSS  sg13_hv_nmos w=8u    l=0.6u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.4u  $ reset, 0.64 kOhm: its pole with the bus at 67 MHz
+XMRS  IN    CRST  OUT   VSS  sg13_hv_nmos w=8u    l=0.6u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.4u  $ reset, 0.64 kOhm: its pole with the bus at 84 MHz
 
 .ends piaq_csa_feedback
 

@@ -147,8 +147,10 @@ VCN_JOG_Y     = 46.35
 BIAS_PMOS_X   = 49.7
 BIAS_PMOS_Y   = (44.25, 45.7)
 
-# pixel bands: lines on Metal4 at these heights from the quad edge
-PIXEL_LINES  = {"VSS": 0.6, "VDD": 1.2, "VRST": 1.8, "COL": 2.4, "INT": 9.3, "INT_N": 9.9,
+# pixel bands: lines on Metal4 at these heights from the quad edge. COL is
+# the column amplifier's virtual ground, so it keeps 1.8 um from VRST, and
+# VSS runs between them on the right edge column.
+PIXEL_LINES  = {"VSS": 0.6, "VDD": 1.2, "VRST": 1.8, "COL": 3.6, "INT": 9.3, "INT_N": 9.9,
                 "GN": 10.5, "GN_N": 11.1, "RST_N": 11.7, "SEL": 12.3}
 PIXEL_TRUNKS = {"D": 4.2, "X": 4.8, "XG": 5.4, "GATE": 10.5}
 SWITCH_V     = 7.4
@@ -156,7 +158,7 @@ NWELL_PIXEL  = (19.9, 6.7, 12.15)       # left edge, bottom, top from the quad e
 
 # Metal3 columns at the quad edges that join the two pixel bands
 EDGE_LEFT    = {"VSS": 0.5, "VDD": 1.1, "RST_N": 1.7, "INT": 2.3, "INT_N": 2.9, "GN": 3.5, "GN_N": 4.1}
-EDGE_RIGHT   = {"VSS": 59.5, "VRST": 58.9, "COL": 58.3}
+EDGE_RIGHT   = {"VRST": 59.5, "VSS": 58.9, "COL": 58.3}
 
 # Gate lines of the left pixels rise at the edge and cross to their slices
 # on Metal4. Detectors rise to the gate tracks, the right ones through a

@@ -16,7 +16,7 @@ from piaq.gmid import lookup  # noqa: E402
 # ----------------------------------------------------------------------------
 
 VBN_DENSITY = 1e-6 / 2.5       # A per um of W at L=2u on VBN
-BUS = 72 * 51e-15              # column bus: each drawn quad's 41 fF of wiring and select junctions
+BUS = 72 * 41e-15              # column bus: each drawn quad's 31 fF of wiring and select junctions
 PIXEL_HIGH, PIXEL_LOW = 0.25e-12, 1.0e-12
 INPUT = 0.03e-12               # input pair gates and switch junctions
 FEEDBACK_UNIT = 0.246e-12      # centres the frame transfer between the corners
@@ -26,8 +26,8 @@ TAIL = 8e-6
 PAIR_GM_ID, PAIR_L = 15.0, 1.0
 MIRROR_GM_ID, MIRROR_L = 10.0, 0.6
 SECOND = 70e-6                 # second pole over the bus in reset
-CROSSOVER_HIGH = 18e6          # loop crossover, integrating, high gain
-CROSSOVER_LOW = 14.2e6         # loop crossover, integrating, low gain
+CROSSOVER_HIGH = 22e6          # loop crossover, integrating, high gain
+CROSSOVER_LOW = 16.2e6         # loop crossover, integrating, low gain
 CROSSOVER_RESET = 17e6         # loop crossover with the reset switch closed
 
 MIM_AREA, MIM_EDGE = 1.5e-15, 40e-18   # F/um2 and F/um of cap_cmim

@@ -122,9 +122,9 @@ Cgn_n   GN_N   VSS  0.86p
 * ----------------------------------------------------------------------------
 * COL: the other quads of the column, as drawn
 * ----------------------------------------------------------------------------
-* Each quad's share is its own extraction (capacitance only): 40.9 fF of
-* wiring on COL, of which 21.16 fF to VRST, 1.00 fF to INT, 0.05 fF to
-* INT_N and 0.72 fF to VDD. The other 18.0 fF go to VSS, the quad's
+* Each quad's share is its own extraction (capacitance only): 31.4 fF of
+* wiring on COL, of which 3.99 fF to VRST, 1.20 fF to INT, 0.05 fF to
+* INT_N and 0.76 fF to VDD. The other 25.4 fF go to VSS, the quad's
 * internal nodes and the lines that hold still through the reads (PD_N, GN,
 * GN_N, RST_N, the other quads' SEL). Its 8 select devices of 2u/0.6u, gate
 * on the quad's SEL at VSS, add their junctions and overlaps as kit devices.
@@ -144,24 +144,24 @@ XS1  c1  VSS  dark  VSS  sg13_hv_nmos w={nq*16u} l=0.6u ng=1 ad={nq*5.44p} as={n
 XS2  c2  VSS  dark  VSS  sg13_hv_nmos w={nq*16u} l=0.6u ng=1 ad={nq*5.44p} as={nq*5.44p} pd={nq*37.44u} ps={nq*37.44u}
 XS3  c3  VSS  dark  VSS  sg13_hv_nmos w={nq*16u} l=0.6u ng=1 ad={nq*5.44p} as={nq*5.44p} pd={nq*37.44u} ps={nq*37.44u}
 XS4  c4  VSS  dark  VSS  sg13_hv_nmos w={nq*16u} l=0.6u ng=1 ad={nq*5.44p} as={nq*5.44p} pd={nq*37.44u} ps={nq*37.44u}
-Cr1  c1  VRST   {nq*21.16f}
-Cr2  c2  VRST   {nq*21.16f}
-Cr3  c3  VRST   {nq*21.16f}
-Cr4  c4  VRST   {nq*21.16f}
-Ci1  c1  INT    {nq*1.00f}
-Ci2  c2  INT    {nq*1.00f}
-Ci3  c3  INT    {nq*1.00f}
-Ci4  c4  INT    {nq*1.00f}
+Cr1  c1  VRST   {nq*3.99f}
+Cr2  c2  VRST   {nq*3.99f}
+Cr3  c3  VRST   {nq*3.99f}
+Cr4  c4  VRST   {nq*3.99f}
+Ci1  c1  INT    {nq*1.20f}
+Ci2  c2  INT    {nq*1.20f}
+Ci3  c3  INT    {nq*1.20f}
+Ci4  c4  INT    {nq*1.20f}
 Cn1  c1  INT_N  {nq*0.05f}
 Cn2  c2  INT_N  {nq*0.05f}
 Cn3  c3  INT_N  {nq*0.05f}
 Cn4  c4  INT_N  {nq*0.05f}
-Cd1  c1  VDD    {nq*0.72f}
-Cd2  c2  VDD    {nq*0.72f}
-Cd3  c3  VDD    {nq*0.72f}
-Cd4  c4  VDD    {nq*0.72f}
-Cg1  c1  VSS    {nq*18.0f}
-Cg2  c2  VSS    {nq*18.0f}
-Cg3  c3  VSS    {nq*18.0f}
-Cg4  c4  VSS    {nq*18.0f}
+Cd1  c1  VDD    {nq*0.76f}
+Cd2  c2  VDD    {nq*0.76f}
+Cd3  c3  VDD    {nq*0.76f}
+Cd4  c4  VDD    {nq*0.76f}
+Cg1  c1  VSS    {nq*25.4f}
+Cg2  c2  VSS    {nq*25.4f}
+Cg3  c3  VSS    {nq*25.4f}
+Cg4  c4  VSS    {nq*25.4f}
 .ends piaq_array_column
