@@ -15,8 +15,9 @@ The wake and pd benches were run again at every crossing, with the same
 commands, on the tree of commit 9c24d4a, which adds the park level's restore
 device and runs the pd bench over sequenced frames and 33 ms sleeps.
 The csa and settle benches were run again at every crossing, with the same
-commands, on the tree that carries the column's drawn bus on COL and the
-column amplifier and reset timing mended for it (design failure 1.33).
+commands, on the tree of commit 769f9a9, which carries the column's drawn
+bus on COL and the column amplifier and reset timing mended for it (design
+failure 1.33).
 The passive corners come from crossings/piaq_passives.toml, which adds them
 to the channel's configuration outside CI.
 

@@ -19,7 +19,7 @@ amplifier reads the four pixels in turn through a 72-quad column bus, and a
 PMOS source follower drives the 2 pF output bus. Between frames a switched
 mirror bias tree powers the quad and the column down, and the injection
 gates are parked on a held level so that the detectors settle within about
-1 us of the wake, and within 2.2 us after the shortest sleep. A
+1 us of the wake, and within 1.4 us after the shortest sleep. A
 SystemVerilog sequencer running from a 40 MHz clock drives the frame.
 
 Every block is a hand-written ngspice subcircuit on the kit's devices. The
@@ -138,10 +138,11 @@ column-long VBP line has to recover at wake, and VBP serves only the column
 amplifier and buffer.
 
 OUT's range is taken from the frame bench at the three corners in the CI
-run of commit ad30404, from 0.5 us after the wake to the end of the frame. The reset-level reads sit lowest,
-at 0.96 V (fast_hot) to 1.23 V (slow_cold), and a signal read lies up to
+run of commit 769f9a9, from 0.5 us after the wake to the end of the frame.
+OUT stays within 1.03 to 2.47 V there. The reset-level reads sit lowest,
+at 1.03 V (fast_hot) to 1.26 V (slow_cold), and a signal read lies up to
 1.2 V above its reset-level read, so a converter on the output bus must
-take 0.95 to 2.45 V. OUT rests at VDD in sleep and falls from it in the
+take 1.0 to 2.5 V. OUT rests at VDD in sleep and falls from it in the
 first 0.5 us of the wake.
 
 The conditions below hold for every figure of section 4.
@@ -305,7 +306,7 @@ bias tree on the schematic. Every bench carries the column's other 71
 quads on COL as the drawn quad's extraction gives them, and the column's
 own benches (csa, settle) read one schematic pixel on that bus. The model row compares the model with the
 same chain, the sequencer rows come from the RTL in Icarus and from the
-routed sequencer. In the CI run of commit ad30404 signoff/piaq.toml ended
+routed sequencer. In the CI run of commit 769f9a9 signoff/piaq.toml ended
 SIGNOFF OPEN, with only the device-stress row failing and listed in
 signoff/pending, and signoff/quad.toml ended SIGNOFF PASS. The planted
 faults of both configurations were all caught, as listed below.
@@ -321,23 +322,24 @@ faults of both configurations were all caught, as listed below.
      - powerdown_current, 5452 nA at fast_hot
    * - park_hold_polarity
      - the park level's pass-gate switch on PD_N
-     - wake_up, 5.19 us at fast_hot
+     - wake_up, 5.24 us at fast_hot
    * - column_gain_polarity
      - GN and GN_N swapped on the column's feedback switches, which moves the model's integrated output
-     - frame_typical, 0.247 V at tt
+     - frame_typical, 0.2465 V at tt
    * - park_restore_gate
      - the park level's restore device gated from its own source, so the pass gate floats in sleep
      - powerdown_current, 260 nA at fast_hot
    * - integrate_count_plus_one
      - integration one clock long
-     - sequencer_bench, 3092 failed checks
+     - sequencer_bench, 3813 failed checks
    * - detector_via (quad)
      - the Via2 of the detector risers left out
      - LVS of the drawn quad
 
-Six benches (wake, wake_bright, wake_short, csa, frame and pd) reached their
-operating point only through ngspice's transient fallback, which the
-sign-off notes.
+Three benches (csa, frame and pd) reached their operating point only
+through ngspice's transient fallback, which the sign-off notes. The wake,
+wake_bright and wake_short benches reach theirs since the column's select
+devices on COL give the bus a DC path (design failures record, 2.29).
 The wake, frame and pd benches run an awake spell and a sleep before
 anything is measured. The frame bench judges the frame after a real sleep,
 and the pd bench takes the sleep current and the wake-up after sequenced
@@ -347,10 +349,11 @@ fallback reached, which was not checked further.
 5 Typical curves
 ================
 
-The curves below were drawn by the scripts named under each, from the runs
-that `make plots` starts (lin and loop at slow_cold on commit 170e4a1, wake
-at every corner on commit ad30404). The frame comes from `make frame-plot`
-on commit ad30404, whose figures match its CI run.
+The curves below were drawn by the scripts named under each from the lin
+and loop runs at slow_cold and the wake runs at every corner of the CI run
+of commit 769f9a9, whose folders were copied to where `make plots` puts its
+own runs. The frame comes from `make frame-plot` on commit 769f9a9, whose
+figures match its CI run.
 Every curve comes from the extracted quad with the column amplifier, buffer
 and bias tree on the schematic.
 
@@ -426,7 +429,7 @@ amplifier gain A, the injection transconductance gm and the detector's
 
 With A near 45,000 and gm near 1.4 uS at tt it gives 0.9998, while the inj
 bench measures 0.992 on the extracted quad (model bench and inj bench in
-the CI run of commit 170e4a1). The equation holds only while the drain stands still.
+the CI run of commit 769f9a9). The equation holds only while the drain stands still.
 During integration the drain falls about 1 V, and the loop must move the
 injection gate with it. The gate line (C_gt, 0.35 pF with its compensation)
 must rise by gds/gm of the drain's fall, and the drain pulls the line down
@@ -456,19 +459,19 @@ equation, the model and the inj bench on the extracted quad.
      - inj bench (four pixels)
    * - tt
      - 0.99984
-     - 0.99252
+     - 0.99251
      - 0.99244 to 0.99256
    * - slow_cold
      - 0.99984
-     - 0.99384
-     - 0.99364 to 0.99368
+     - 0.99383
+     - 0.99360 to 0.99368
    * - fast_hot
      - 0.99984
-     - 0.99008
+     - 0.99006
      - 0.99084 to 0.99092
 
 The model's figures are those of the model bench and the inj bench's
-those of the CI run of commit 170e4a1, on the extracted quad. At fast_hot the model loses about
+those of the CI run of commit 769f9a9, on the extracted quad. At fast_hot the model loses about
 9 % more charge than the bench measures.
 
 6.2 Charge left on the drain and the chain
@@ -499,24 +502,27 @@ it and has no row.
      - Error
      - Low gain, model against transistors
    * - tt
-     - 0.98512 V
-     - 0.98433 V
-     - 0.080 %
-     - 1.0106 against 1.0062 V, 0.43 %
+     - 0.98521 V
+     - 0.98345 V
+     - 0.179 %
+     - 1.0111 against 1.0074 V, 0.36 %
    * - slow_cold
-     - 0.89803 V
-     - 0.89713 V
-     - 0.100 %
-     - 0.9203 against 0.9147 V, 0.61 %
+     - 0.89896 V
+     - 0.89726 V
+     - 0.190 %
+     - 0.9206 against 0.9162 V, 0.47 %
    * - fast_hot
-     - 1.09116 V
      - 1.09043 V
-     - 0.067 %
-     - 1.1216 against 1.1176 V, 0.36 %
+     - 1.08834 V
+     - 0.192 %
+     - 1.1217 against 1.1182 V, 0.31 %
 
-The figures are from the model bench in the CI run of commit 170e4a1. The amplifier gain A
+The figures are from the model bench in the CI run of commit 769f9a9. The amplifier gain A
 was 40,700 to 47,200, gm 1.28 to 1.51 uS and the charge left on the drain
-2.1 to 2.9 % over the corners.
+2.2 to 3.0 % over the corners. The model reads 0.1 to 0.2 % above the
+chain because the column's bus couples 4 fF a quad to VRST, which is still
+recovering from the end of integration through the signal read; the model
+has no such term (design failure 1.33).
 
 6.4 Noise
 ---------
@@ -524,9 +530,9 @@ was 40,700 to 47,200, gm 1.28 to 1.51 uS and the charge left on the drain
 The model adds kT/C of the integration and feedback capacitors to the
 injection current's noise from .noise, weighted by the integration window.
 It is an estimate for the reasons given in section 12. The model gives
-2.75 mV at tt, 2.21 mV at slow_cold and 3.33 mV at fast_hot, and the noise
+2.74 mV at tt, 2.21 mV at slow_cold and 3.32 mV at fast_hot, and the noise
 bench 2.82, 2.49 and 3.10 mV, of which kT/C is 0.26, 0.23 and 0.28 mV and
-the column 0.06 mV (the CI run of commit 170e4a1). The amplifier's noise across the detector
+the column 0.06 mV (the CI run of commit 769f9a9). The amplifier's noise across the detector
 dominates, so the stretch row of 300 uV is out of reach (section 13).
 
 7 Fixed pattern and the dead zone
@@ -639,7 +645,7 @@ amplifier, the buffer and the bias tree, so the sleep term is an upper
 bound for the pixel stage. The table gives the result at 30 and 60 frames
 a second, from the quad power (tt) and the power-down current of the pd
 bench at tt and fast_hot (the later of its two 33 ms sleeps) in the CI run
-of commit ad30404, beside the published cell's pixel
+of commit 769f9a9, beside the published cell's pixel
 stage of 1 mW for 128 by 128 pixels, 61 nW a pixel, which ran continuously
 (Low Power Design Orienting 384x288 Snapshot Infrared Readout Integrated
 Circuits, section 5).
@@ -658,11 +664,11 @@ Circuits, section 5).
    * - tt, 3.3 V, 60 frames a second
      - 13.7 uW
      - 11.8 nA
-     - 11.5 nW a pixel
+     - 11.6 nW a pixel
    * - fast_hot current at 3.6 V, tt active power, 30 frames a second
      - 13.7 uW
      - 15.1 nA
-     - 14.5 nW a pixel
+     - 14.6 nW a pixel
    * - published cell, 5 V, running continuously
      - 1 mW for 16384 pixels
      - none
@@ -671,8 +677,8 @@ Circuits, section 5).
 The sleep current carries most of the average, so the duty cycle, not the
 active power, sets the pixel stage's share.
 
-The channel draws 90.6 uA at fast_hot in the held wake state (pd bench,
-schematic column, the CI run of commit ad30404). Most of it is the column
+The channel draws 122 to 126 uA in the held wake state (pd bench,
+schematic column, the CI run of commit 769f9a9). Most of it is the column
 amplifier and buffer, which serve a column of 72 quads and are not part of
 the pixel stage.
 
@@ -702,7 +708,7 @@ VRST; on the Metal3 column at the right edge VSS runs between COL and
 VRST.
 
 The figures of `signoff run signoff/quad.toml` on the drawn quad are given
-below, from the CI run of commit 170e4a1 unless the row names another.
+below, from the CI run of commit 769f9a9.
 
 .. list-table::
    :header-rows: 1
@@ -716,9 +722,9 @@ below, from the CI run of commit 170e4a1 unless the row names another.
    * - Area
      - quad 3600 um2, decoupling 14400 um2
    * - Injection efficiency, 100 nA, high gain, extracted
-     - 0.99244 to 0.99256 at tt, 0.99364 to 0.99368 at slow_cold, 0.99084 to 0.99092 at fast_hot
-   * - Wiring capacitance of the quad (CI run of commit 8a6e3f3, same layout)
-     - 676 fF in all, 10.6 to 10.7 fF on each integration node, 15.1 to 15.6 fF on each gain node, 18.7 to 26.4 fF on the gate lines, 11.6 to 17.6 fF on the detector inputs
+     - 0.99244 to 0.99256 at tt, 0.99360 to 0.99368 at slow_cold, 0.99084 to 0.99092 at fast_hot
+   * - Wiring capacitance of the quad
+     - 671 fF in all, 10.7 to 10.8 fF on each integration node, 15.1 to 15.6 fF on each gain node, 18.8 to 26.4 fF on the gate lines, 11.6 to 17.6 fF on the detector inputs, 31.4 fF on COL
    * - Planted fault, the Via2 of the detector risers left out
      - caught by LVS
 
@@ -870,7 +876,7 @@ The following are not simulated:
 13 Open items
 =============
 
-The rows below are not met in the CI run of commit ad30404, on the extracted quad with the
+The rows below are not met in the CI run of commit 769f9a9, on the extracted quad with the
 column on the schematic, and each stands in signoff/pending. Each carries
 its best figure and the attempts recorded in the design failures record,
 where analysis and three attempts show it out of reach.
@@ -884,7 +890,7 @@ where analysis and three attempts show it out of reach.
      - Reason
    * - Device stress (project row)
      - VDD across any two terminals
-     - 18.0 mV past VDD at fast_hot (15.2 mV at slow_cold), taken without
+     - 20.1 mV past VDD at fast_hot (15.1 mV at slow_cold), taken without
        the coupling between the column's control lines
      - The column amplifier's output steps during the reads couple through
        its gain switches into GN, which the row driver holds at VDD through
@@ -900,11 +906,11 @@ where analysis and three attempts show it out of reach.
        261 uV.
    * - Column settling (stretch)
      - 125 ns
-     - 121 to 285 ns (fast_hot, high gain worst)
+     - 124 to 281 ns (fast_hot, high gain worst)
      - A 1 to 8 mV tail through VBN and VBP after a dark read, larger
        since the second stage doubled for the bus (design failure 1.33).
    * - Pixels cut off at 10 nA (project stretch row)
      - none
-     - 0.283 of the samples' pixels (34 of 120, CI run of commit ad30404),
+     - 0.283 of the samples' pixels (34 of 120, CI run of commit 769f9a9),
        0.209 of a sub-array (model, record of commit 170e4a1)
      - Bias spread before trim; see section 7.

@@ -727,4 +727,11 @@ bench now carries the column's other quads on COL as the extraction gives
 them: the capacitance to VRST, INT, INT_N, VDD and VSS, the select devices
 as kit devices, and 13.2 Ohm of Metal4 line a quad in four sections. The
 instance comes last in each deck, so the design's mismatch draws stay
-where they were.
+where they were: the offset bench's 30 samples give the same bias sigma and
+pixels cut off as before. The select devices also give COL a DC path in
+sleep, so the wake, wake_bright and wake_short benches now reach their
+operating point where they fell back to ngspice's transient start, whose
+held lines begin near 0 V. Their figures moved, the shortest sleep's
+wake-up from 2.12 us at slow_cold to 1.36 us at fast_hot and the wake_up
+row from 1.10 to 0.98 us (CI runs of ad30404 and 769f9a9); the new start
+and the new load were not run apart.

@@ -27,9 +27,10 @@ def rows(path):
         yield dict(zip(names, cells))
 
 
-# Benches of the column alone load the bus with one schematic pixel. Every
-# other analog bench takes the drawn quad's extraction, and signoff marks
-# them as schematic only because the column and bias tree are not drawn.
+# Benches of the column alone read one schematic pixel on the bus that the
+# drawn quad's extraction gives for the column. Every other analog bench
+# takes the drawn quad's extraction, and signoff marks them as schematic
+# only because the column and bias tree are not drawn.
 COLUMN_ROWS = ("Column amplifier phase margin", "Column settling")
 LIN_ROWS = ("Linear output range", "INL over the linear range")
 MODEL_ROWS = ("Integrated output, model",)
@@ -41,7 +42,7 @@ def source(row):
     if not row["Worst"]:
         return "none"
     if row["Row"].startswith(COLUMN_ROWS):
-        return "schematic column"
+        return "schematic column, bus from the quad's extraction"
     if row["Row"].startswith(MODEL_ROWS):
         return "model against the extracted quad, schematic column and bias"
     if row["Row"].startswith(LOGIC_ROWS):

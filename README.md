@@ -29,45 +29,45 @@ The datasheet, doc/datasheet.rst, gives the ports, operating conditions, frame t
 
 ## 2 Results
 
-The table gives every row of the specification and every project row with its limit, the worst figure over the corners and samples that the row runs, where that figure was found, its source and the run that made it. Every bench that holds the quad simulates the drawn quad's extraction and the extracted reset-level decoupling, with the column amplifier, buffer and bias tree on the schematic. Every bench carries the column's other 71 quads on COL as the drawn quad's extraction gives them, 3.6 pF with their select devices and line resistance, and the column's own benches read one schematic pixel on that bus. The table is written by doc/results_table.py from the run's spec table. In that run signoff/piaq.toml ended SIGNOFF OPEN, with only the device-stress row failing and listed in signoff/pending, and signoff/quad.toml ended SIGNOFF PASS. Stretch rows gate nothing.
+The table gives every row of the specification and every project row with its limit, the worst figure over the corners and samples that the row runs, where that figure was found, its source and the run that made it. Every bench that holds the quad simulates the drawn quad's extraction and the extracted reset-level decoupling, with the column amplifier, buffer and bias tree on the schematic. Every bench carries the column's other 71 quads on COL as the drawn quad's extraction gives them, 2.9 pF with their select devices and line resistance, and the column's own benches read one schematic pixel on that bus. The table is written by doc/results_table.py from the run's spec table. In that run signoff/piaq.toml ended SIGNOFF OPEN, with only the device-stress row failing and listed in signoff/pending, and signoff/quad.toml ended SIGNOFF PASS. Stretch rows gate nothing.
 
 | Row | Limit | Worst | Corner | Source | Status | Run |
 |---|---|---|---|---|---|---|
-| Injection efficiency, 100 nA, high gain | at least 0.97 | 0.99084 | fast_hot | extracted quad, schematic column and bias | met | CI run of commit ad30404 |
-| Detector-bias spread before trim, sigma | at most 4 mV | 1.3107 mV | tt, sigma of 30 samples | extracted quad, schematic column and bias | met | CI run of commit ad30404 |
-| Wake-up to 1 mV of final detector bias, 100 nA | at most 3 us | 1.101 us | slow_cold | extracted quad, schematic column and bias | met | CI run of commit ad30404 |
-| Linear output range, both gains | at least 1.2 V | 1.2833 V | slow_cold gn=0 | extracted quad, schematic column and bias, from a DC start | met | CI run of commit ad30404 |
-| INL over the linear range, both gains | at most 2.4 mV | 0.9301 mV | slow_cold gn=1 | extracted quad, schematic column and bias, from a DC start | met | CI run of commit ad30404 |
-| Active quad power, detector and bench currents excluded | at most 17 uW | 13.687 uW | tt | extracted quad, schematic column and bias | met | CI run of commit ad30404 |
-| Power-down current of quad and column | at most 20 nA | 15.127 nA | fast_hot | extracted quad, schematic column and bias | met | CI run of commit ad30404 |
-| Integrated output, model against transistors | at most 1 % | 0.099812 % | slow_cold | model against the extracted quad, schematic column and bias | met | CI run of commit ad30404 |
-| Shared amplifier DC gain | at least 46 dB | 92.184 dB | slow_cold | extracted quad, schematic column and bias | met | CI run of commit ad30404 |
-| Injection loop phase margin, 10 nA and 100 nA | at least 45 deg | 73.004 deg | slow_cold iph=1e-07 | extracted quad, schematic column and bias | met | CI run of commit ad30404 |
-| Column amplifier phase margin, both gains | at least 45 deg | 59.872 deg | fast_hot gn=1 | schematic column | met | CI run of commit ad30404 |
-| Sequenced frame, output scaled to 100 nA, high gain | at least 0.95, at most 1.05 V | 0.97907 V | tt | extracted quad, schematic column and bias | met | CI run of commit ad30404 |
-| Sequenced frame over corners, output scaled to 100 nA | at least 0.85, at most 1.15 V | 0.88937 V | slow_cold | extracted quad, schematic column and bias | met | CI run of commit ad30404 |
-| Self-checking sequencer bench, failed checks | at most 0 | 0 | tt | RTL in Icarus | met | CI run of commit ad30404 |
-| Outputs unknown after reset in Icarus | at most 0 | 0 | tt | RTL in Icarus | met | CI run of commit ad30404 |
-| Sequencer setup slack, slow corner | at least 0 ns | 18.522 ns | tt | routed sequencer, OpenROAD | met | CI run of commit ad30404 |
-| Sequencer hold slack, fast corner | at least 0 ns | 0.1295 ns | tt | routed sequencer, OpenROAD | met | CI run of commit ad30404 |
-| Sequencer routing violations | at most 0 | 0 | tt | routed sequencer, OpenROAD | met | CI run of commit ad30404 |
-| Readout noise, estimate from .noise and kT/C | at most 300 uV | 3099.4 uV | fast_hot | extracted quad, schematic column and bias | missed (stretch) | CI run of commit ad30404 |
-| Column settling to 1 mV, both gains | at most 125 ns | 159.27 ns | fast_hot gn=1 | schematic column | missed (stretch) | CI run of commit ad30404 |
-| Share of pixels cut off at 10 nA, before trim | at most 0 | 0.28333 | tt, mean of 30 samples | extracted quad, schematic column and bias | missed (stretch) | CI run of commit ad30404 |
-| Share of pixels past 1.2 V at 100 nA, before trim | at most 0 | 0 | tt, mean of 30 samples | extracted quad, schematic column and bias | met (stretch) | CI run of commit ad30404 |
-| VDD less the largest voltage across two terminals of any device | at least 0 mV | -18 mV | fast_hot | extracted quad, schematic column and bias | missed | CI run of commit ad30404 |
-| Wake-up into 100 nA after dark frames, one pixel cut off, column half dark | at most 3 us | 1.0601 us | fast_hot | extracted quad, schematic column and bias | met | CI run of commit ad30404 |
-| Wake-up into 100 nA after a 480 nA low-gain frame, column bright | at most 3 us | 0.992 us | fast_hot | extracted quad, schematic column and bias | met | CI run of commit ad30404 |
-| Wake-up after two frames and 33 ms sleeps, 100 nA, column dark | at most 3 us | 1.3848 us | fast_hot | extracted quad, schematic column and bias | met | CI run of commit ad30404 |
-| Wake-up after the sequencer's shortest sleep of 10 us, 100 nA, column dark | at most 3 us | 2.1243 us | slow_cold | extracted quad, schematic column and bias | met | CI run of commit ad30404 |
+| Injection efficiency, 100 nA, high gain | at least 0.97 | 0.99084 | fast_hot | extracted quad, schematic column and bias | met | CI run of commit 769f9a9 |
+| Detector-bias spread before trim, sigma | at most 4 mV | 1.3107 mV | tt, sigma of 30 samples | extracted quad, schematic column and bias | met | CI run of commit 769f9a9 |
+| Wake-up to 1 mV of final detector bias, 100 nA | at most 3 us | 0.9834 us | fast_hot | extracted quad, schematic column and bias | met | CI run of commit 769f9a9 |
+| Linear output range, both gains | at least 1.2 V | 1.2856 V | slow_cold gn=0 | extracted quad, schematic column and bias, from a DC start | met | CI run of commit 769f9a9 |
+| INL over the linear range, both gains | at most 2.4 mV | 0.9401 mV | slow_cold gn=1 | extracted quad, schematic column and bias, from a DC start | met | CI run of commit 769f9a9 |
+| Active quad power, detector and bench currents excluded | at most 17 uW | 13.687 uW | tt | extracted quad, schematic column and bias | met | CI run of commit 769f9a9 |
+| Power-down current of quad and column | at most 20 nA | 15.149 nA | fast_hot | extracted quad, schematic column and bias | met | CI run of commit 769f9a9 |
+| Integrated output, model against transistors | at most 1 % | 0.19235 % | fast_hot | model against the extracted quad, schematic column and bias | met | CI run of commit 769f9a9 |
+| Shared amplifier DC gain | at least 46 dB | 92.184 dB | slow_cold | extracted quad, schematic column and bias | met | CI run of commit 769f9a9 |
+| Injection loop phase margin, 10 nA and 100 nA | at least 45 deg | 73.006 deg | slow_cold iph=1e-07 | extracted quad, schematic column and bias | met | CI run of commit 769f9a9 |
+| Column amplifier phase margin, both gains | at least 45 deg | 67.059 deg | fast_hot gn=0 | schematic column, bus from the quad's extraction | met | CI run of commit 769f9a9 |
+| Sequenced frame, output scaled to 100 nA, high gain | at least 0.95, at most 1.05 V | 0.98402 V | tt | extracted quad, schematic column and bias | met | CI run of commit 769f9a9 |
+| Sequenced frame over corners, output scaled to 100 nA | at least 0.85, at most 1.15 V | 0.89495 V | slow_cold | extracted quad, schematic column and bias | met | CI run of commit 769f9a9 |
+| Self-checking sequencer bench, failed checks | at most 0 | 0 | tt | RTL in Icarus | met | CI run of commit 769f9a9 |
+| Outputs unknown after reset in Icarus | at most 0 | 0 | tt | RTL in Icarus | met | CI run of commit 769f9a9 |
+| Sequencer setup slack, slow corner | at least 0 ns | 18.482 ns | tt | routed sequencer, OpenROAD | met | CI run of commit 769f9a9 |
+| Sequencer hold slack, fast corner | at least 0 ns | 0.0895 ns | tt | routed sequencer, OpenROAD | met | CI run of commit 769f9a9 |
+| Sequencer routing violations | at most 0 | 0 | tt | routed sequencer, OpenROAD | met | CI run of commit 769f9a9 |
+| Readout noise, estimate from .noise and kT/C | at most 300 uV | 3099.4 uV | fast_hot | extracted quad, schematic column and bias | missed (stretch) | CI run of commit 769f9a9 |
+| Column settling to 1 mV, both gains | at most 125 ns | 281.09 ns | fast_hot gn=1 | schematic column, bus from the quad's extraction | missed (stretch) | CI run of commit 769f9a9 |
+| Share of pixels cut off at 10 nA, before trim | at most 0 | 0.28333 | tt, mean of 30 samples | extracted quad, schematic column and bias | missed (stretch) | CI run of commit 769f9a9 |
+| Share of pixels past 1.2 V at 100 nA, before trim | at most 0 | 0 | tt, mean of 30 samples | extracted quad, schematic column and bias | met (stretch) | CI run of commit 769f9a9 |
+| VDD less the largest voltage across two terminals of any device | at least 0 mV | -20.05 mV | fast_hot | extracted quad, schematic column and bias | missed | CI run of commit 769f9a9 |
+| Wake-up into 100 nA after dark frames, one pixel cut off, column half dark | at most 3 us | 0.9975 us | fast_hot | extracted quad, schematic column and bias | met | CI run of commit 769f9a9 |
+| Wake-up into 100 nA after a 480 nA low-gain frame, column bright | at most 3 us | 0.9714 us | fast_hot | extracted quad, schematic column and bias | met | CI run of commit 769f9a9 |
+| Wake-up after two frames and 33 ms sleeps, 100 nA, column dark | at most 3 us | 1.3848 us | fast_hot | extracted quad, schematic column and bias | met | CI run of commit 769f9a9 |
+| Wake-up after the sequencer's shortest sleep of 10 us, 100 nA, column dark | at most 3 us | 1.3555 us | fast_hot | extracted quad, schematic column and bias | met | CI run of commit 769f9a9 |
 
-The rows left open are in signoff/pending, each with its best figure and the attempts, recorded in the design failures record (doc/failures.rst), that show it out of reach: the device-stress row (15 to 18 mV past VDD for nanoseconds, when the column amplifier's output steps couple into GN held at VDD through its 1 kOhm row driver, in benches that leave out the coupling between the column's control lines, with which the excursion is far larger), and the stretch rows for noise (the amplifier's noise across the 100 kOhm detector), settling and the pixels cut off before trim. The model, with its parameters and the 30 mismatch samples from the extracted quad at tt, predicts that 21 % of a 192 by 144 sub-array's pixels are cut off at 10 nA before trim, and that a detector common returned 1 mV below VREF cuts that to 5 % for a 0.1 V pedestal (sub-array record, doc/subarray.rst, from `make subarray` on commit 170e4a1).
+The rows left open are in signoff/pending, each with its best figure and the attempts, recorded in the design failures record (doc/failures.rst), that show it out of reach: the device-stress row (15 to 20 mV past VDD for nanoseconds, when the column amplifier's output steps couple into GN held at VDD through its 1 kOhm row driver, in benches that leave out the coupling between the column's control lines, with which the excursion is far larger), and the stretch rows for noise (the amplifier's noise across the 100 kOhm detector), settling and the pixels cut off before trim. The model, with its parameters and the 30 mismatch samples from the extracted quad at tt, predicts that 21 % of a 192 by 144 sub-array's pixels are cut off at 10 nA before trim, and that a detector common returned 1 mV below VREF cuts that to 5 % for a 0.1 V pedestal (sub-array record, doc/subarray.rst, from `make subarray` on commit 170e4a1).
 
-The judged frame of that run at tt is below. It follows 104 us of sleep and a 3 us wake, and the four pixels (100, 90, 80 and 70 nA) read 0.979 to 0.987 V scaled to 100 nA.
+The judged frame of that run at tt is below. It follows 104 us of sleep and a 3 us wake, and the four pixels (100, 90, 80 and 70 nA) read 0.984 to 0.986 V scaled to 100 nA.
 
 ![Frame at tt](doc/plots/frame_tt.png)
 
-CI (`.ci/run` on a clean clone with an empty HOME) took 32 minutes of wall time on 8 cores for commit ad30404, while a second clone ran `make frame-plot` beside it.
+CI (`.ci/run` on a clean clone with an empty HOME) took 34 minutes of wall time on 8 cores for commit 769f9a9, while a second clone ran `make frame-plot` beside it.
 
 ## 3 Setting up
 
