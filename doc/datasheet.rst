@@ -870,6 +870,8 @@ The following are not simulated:
 * the column amplifier, buffer and bias tree as drawn; they are simulated on
   the schematic with estimated wire loads on the column's lines
 * integrate-while-read and windowed readout, which are later work
+* the photocurrent that the column's other pixels draw from VRST while RST_N
+  is low, up to 136 uA in a bright column (listed in signoff/pending)
 * substrate coupling, supply drop along the column and temperature gradients
 * device ageing under the transient excursions past VDD listed in section 13
 
