@@ -760,26 +760,27 @@ the sequencer to a routed layout at the slow and fast library corners with a
    * - Figure
      - Result
      - Row
-   * - Failed checks, 16 frames, 140,287 checks
+   * - Failed checks, 16 frames, 142,205 checks
      - 0
      - sequencer_bench
    * - Unknown outputs after reset, 25 resets
      - 0
      - sequencer_reset
    * - Setup slack, slow and fast library corners, 5 % derate
-     - 18.52 ns and 19.31 ns at 40 MHz
+     - 18.48 ns and 19.30 ns at 40 MHz
      - sequencer_setup
    * - Hold slack, slow and fast library corners, 5 % derate
-     - 0.386 ns and 0.130 ns
+     - 0.295 ns and 0.090 ns
      - sequencer_hold
    * - Routing violations
      - 0
      - sequencer_routing
    * - Planted fault, integration one clock long
-     - 3092 failed checks
+     - 3813 failed checks
      - caught by sequencer_bench
 
-The figures are from the CI run of commit 170e4a1. The worst setup path is the recovery check
+The figures are from the CI run of commit 769f9a9, whose sequencer gives
+CRST six clocks of each 12-clock read slot. The worst setup path is the recovery check
 of the asynchronous reset.
 
 11 Changes from the published cell
