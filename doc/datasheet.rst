@@ -170,11 +170,13 @@ The conditions below hold for every figure of section 4.
      - 40 MHz
    * - Column
      - 72 quads on the column bus, 2 pF output bus. Each drawn quad puts
-       31.4 fF of wiring on COL (its extracted netlist): 4.0 fF to VRST,
+       31.4 fF of wiring on COL (its extracted netlist in the CI run of
+       commit 769f9a9): 4.0 fF to VRST,
        1.2 fF to INT, 0.8 fF to VDD and 25.4 fF to VSS and the lines that
        hold still through the reads. Its eight select devices add their
        junctions, and its two Metal4 lines 13.2 Ohm. The column's other 71
-       quads present 2.9 pF (AC run of the array include at tt), about
+       quads present 2.9 pF (an AC deck of the array include at tt, run
+       by hand), about
        3 pF with the channel's own quad and the amplifier's input. Every
        bench carries that load.
    * - Control drivers
@@ -871,6 +873,9 @@ The following are not simulated:
 * the column amplifier, buffer and bias tree as drawn; they are simulated on
   the schematic with estimated wire loads on the column's lines
 * integrate-while-read and windowed readout, which are later work
+* the resistance of the column's shared lines other than COL (VRST, VBN,
+  VPARK and the controls), which carry their capacitance only (listed in
+  signoff/pending)
 * the photocurrent that the column's other pixels draw from VRST while RST_N
   is low, up to 136 uA in a bright column (listed in signoff/pending)
 * substrate coupling, supply drop along the column and temperature gradients

@@ -134,34 +134,20 @@ Cgn_n   GN_N   VSS  0.86p
 * the column amplifier at the near end. Dark pixels' storage nodes, the
 * select devices' far sides, sit at VRST.
 .subckt piaq_array_column VDD VSS COL VRST INT INT_N quads=71
-.param nq = {quads/4}
 Edark  dark  VSS  VRST  VSS  1
-R1   COL  c1  {nq*13.2}
-R2   c1   c2  {nq*13.2}
-R3   c2   c3  {nq*13.2}
-R4   c3   c4  {nq*13.2}
-XS1  c1  VSS  dark  VSS  sg13_hv_nmos w={nq*16u} l=0.6u ng=1 ad={nq*5.44p} as={nq*5.44p} pd={nq*37.44u} ps={nq*37.44u} $ 8 select devices of 2u a quad
-XS2  c2  VSS  dark  VSS  sg13_hv_nmos w={nq*16u} l=0.6u ng=1 ad={nq*5.44p} as={nq*5.44p} pd={nq*37.44u} ps={nq*37.44u}
-XS3  c3  VSS  dark  VSS  sg13_hv_nmos w={nq*16u} l=0.6u ng=1 ad={nq*5.44p} as={nq*5.44p} pd={nq*37.44u} ps={nq*37.44u}
-XS4  c4  VSS  dark  VSS  sg13_hv_nmos w={nq*16u} l=0.6u ng=1 ad={nq*5.44p} as={nq*5.44p} pd={nq*37.44u} ps={nq*37.44u}
-Cr1  c1  VRST   {nq*3.99f}
-Cr2  c2  VRST   {nq*3.99f}
-Cr3  c3  VRST   {nq*3.99f}
-Cr4  c4  VRST   {nq*3.99f}
-Ci1  c1  INT    {nq*1.20f}
-Ci2  c2  INT    {nq*1.20f}
-Ci3  c3  INT    {nq*1.20f}
-Ci4  c4  INT    {nq*1.20f}
-Cn1  c1  INT_N  {nq*0.05f}
-Cn2  c2  INT_N  {nq*0.05f}
-Cn3  c3  INT_N  {nq*0.05f}
-Cn4  c4  INT_N  {nq*0.05f}
-Cd1  c1  VDD    {nq*0.76f}
-Cd2  c2  VDD    {nq*0.76f}
-Cd3  c3  VDD    {nq*0.76f}
-Cd4  c4  VDD    {nq*0.76f}
-Cg1  c1  VSS    {nq*25.4f}
-Cg2  c2  VSS    {nq*25.4f}
-Cg3  c3  VSS    {nq*25.4f}
-Cg4  c4  VSS    {nq*25.4f}
+X1  VDD VSS COL c1  VRST INT INT_N dark  piaq_array_column_section nq={quads/4}
+X2  VDD VSS c1  c2  VRST INT INT_N dark  piaq_array_column_section nq={quads/4}
+X3  VDD VSS c2  c3  VRST INT INT_N dark  piaq_array_column_section nq={quads/4}
+X4  VDD VSS c3  c4  VRST INT INT_N dark  piaq_array_column_section nq={quads/4}
 .ends piaq_array_column
+
+* One section of nq quads: their share of the line, then their loads.
+.subckt piaq_array_column_section VDD VSS NEAR FAR VRST INT INT_N DARK nq=1
+R    NEAR  FAR    {nq*13.2}
+XS   FAR   VSS    DARK  VSS  sg13_hv_nmos w={nq*16u} l=0.6u ng=1 ad={nq*5.44p} as={nq*5.44p} pd={nq*37.44u} ps={nq*37.44u} $ 8 select devices of 2u a quad
+Cr   FAR   VRST   {nq*3.99f}
+Ci   FAR   INT    {nq*1.20f}
+Cn   FAR   INT_N  {nq*0.05f}
+Cd   FAR   VDD    {nq*0.76f}
+Cg   FAR   VSS    {nq*25.4f}
+.ends piaq_array_column_section
