@@ -19,7 +19,9 @@ amplifier reads the four pixels in turn through a 72-quad column bus, and a
 PMOS source follower drives the 2 pF output bus. Between frames a switched
 mirror bias tree powers the quad and the column down, and the injection
 gates are parked on a held level so that the detectors settle within about
-1 us of the wake, and within 1.4 us after the shortest sleep. A
+1 us of the wake, and within 1.4 us after one shortest sleep. In a run of
+frames at the shortest sleep the held level falls every frame, and the
+wake-up passes 3 us within ten to sixteen frames (section 3.2). A
 SystemVerilog sequencer running from a 40 MHz clock drives the frame.
 
 Every block is a hand-written ngspice subcircuit on the kit's devices. The
@@ -145,7 +147,10 @@ at 1.03 V (fast_hot) to 1.26 V (slow_cold), and a signal read lies up to
 take 1.0 to 2.5 V. OUT rests at VDD in sleep and falls from it in the
 first 0.5 us of the wake.
 
-The conditions below hold for every figure of section 4.
+The conditions below hold for every figure of section 4. In every bench
+the column's other pixels draw no photocurrent through VRST, as in a dark
+column. With the column lit the frame reads low and fails the frame_typical
+row, 0.95 to 1.05 V at tt (section 12).
 
 .. list-table::
    :header-rows: 1
@@ -291,6 +296,25 @@ tail devices, whose gate charge then stays in place through sleep. Both
 pixel switches are open in sleep, so a parked gate cannot draw current from
 VRST. The column buffer's drain is held on VSS by a keeper in sleep.
 
+Between one sleep entry and the next the pass device, at 8 to 9 nA, must
+return the charge that the frame took off the parked line. The 33 ms sleeps
+of the pd bench leave it the time, but a run of frames at the sequencer's
+shortest sleep, 19.1 us apart, does not. There VPARK sits lower at every
+wake: at tt 2.33 V at the first, 1.62 V at the twelfth and 1.23 V at the
+twentieth. Once it lies below a pixel's settled gate, the loop must lift
+the gate with a drive no larger than the photocurrent through the shunt. A
+10 nA pixel reads zero or less from the fifth frame at slow_cold and the
+eighth at tt. At 100 nA the detector is more than 3 us from 1 mV of its
+bias from the tenth frame at fast_hot, the thirteenth at tt and the
+sixteenth at slow_cold. From the fifteenth frame at tt it has not settled
+when integration starts, and the frame reads 0.932 V there and 0.875 V in
+the twentieth, against 0.95 to 1.05 V. The runs are copies of the frame
+bench on commit 47c640c with the start times and photocurrents changed,
+run by hand and not kept as benches (extracted quad, schematic column,
+column dark). The wake rows of section 4 follow a single shortest sleep,
+and no bench runs more of them; the case stands in signoff/pending. No run
+of the project holds a run of frames at sleeps between 10.1 us and 33 ms.
+
 4 Electrical characteristics
 ============================
 
@@ -367,13 +391,65 @@ gains at slow_cold (doc/plot_transfer.py), and the distance of each point
 from the endpoint line over the first 1.2 V.
 
 The curves, and the linear range and INL of section 4, come from the lin
-bench, which starts every point from a DC operating point. There the dark
-point lies on the line. In sequenced frames after the sequencer's sleep, a
-dark pixel at slow_cold still carries current when integration starts,
-because its loop has almost no gain at zero current. The dark point then
-reads above the line that the lit points follow, and the transfer bends
-below about 10 nA. In use the linear range is therefore counted from the
-first lit point, 10 nA, not from dark.
+bench, which starts every point from a DC operating point with each
+injection gate at its settled level. They hold for that start only.
+
+Sequenced frames start from the gates that the park level leaves at wake. A
+gate below its settled level leaves part of the photocurrent in the shunt
+until the loop has lifted it, and the loop's drive is the bias error, at
+most the photocurrent through the shunt: 1 mV at 10 nA. Dim pixels settle
+last, and what they lose depends on the park level at wake, which moves
+with the sleeps before the frame (section 3.2). After the sequencer's
+shortest sleep the bend reaches well past 10 nA in high gain at slow_cold,
+and an endpoint line from 10 nA over 1.2 V misses the INL limit of 2.4 mV.
+
+The table gives pixel 1's output in four frames at slow_cold in high gain,
+with one photocurrent on all four pixels, the column dark and 10.1 us of
+sleep before each frame after the first. The first frame follows the 10 us
+wake after reset, the others the 3 us wake. The runs are copies of the
+frame bench on commit 47c640c with only the start times and photocurrents
+changed, run by hand and not kept as benches (extracted quad, schematic
+column).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Photocurrent
+     - Frame 1, mV
+     - Frame 2, mV
+     - Frame 3, mV
+     - Frame 4, mV
+   * - 10 nA
+     - 86.0
+     - 29.6
+     - 11.2
+     - 0.2
+   * - 25 nA
+     - 221.9
+     - 212.2
+     - 204.3
+     - 191.4
+   * - 50 nA
+     - 447.9
+     - 446.1
+     - 446.0
+     - 445.8
+   * - 100 nA
+     - 899.8
+     - 898.1
+     - 898.1
+     - 898.1
+
+Frame 2 of such runs at nine photocurrents from 10 to 160 nA gives an
+endpoint INL over 1.2 V of 38 to 40 mV from 10 nA and 5.4 to 6.9 mV from
+25 nA over the four pixels, and from 50 nA the output spans only 0.99 V up
+to 160 nA, the top of that sweep. In use the linear range can only be
+counted from above the bend, which after the shortest sleeps at slow_cold
+lies past 25 nA, and these runs hold no 1.2 V span in high gain that meets
+2.4 mV (signoff/pending). At tt the four frames give 97.5, 103.7, 101.7 and
+96.3 mV at 10 nA, against a tenth of the 100 nA output, 98.6 mV, so the
+error also changes sign from frame to frame. No run of the project
+measures the transfer after longer sleeps.
 
 .. image:: plots/transfer.png
 
@@ -876,10 +952,32 @@ The following are not simulated:
 * the resistance of the column's shared lines other than COL (VRST, VBN,
   VPARK and the controls), which carry their capacitance only (listed in
   signoff/pending)
-* the photocurrent that the column's other pixels draw from VRST while RST_N
-  is low, up to 136 uA in a bright column (listed in signoff/pending)
+* the column's other pixels lit: the array include holds their integration
+  nodes at VRST and draws no photocurrent through them (below)
 * substrate coupling, supply drop along the column and temperature gradients
 * device ageing under the transient excursions past VDD listed in section 13
+
+A lit column fails the frame_typical row. The pixel reset between the two
+reads recharges every integration node of the column at once through VRST's
+1 kOhm source. On a lit column each node has fallen by up to 1 V, so VRST
+drops and is still recovering when the pixel reset ends, and each pixel's
+reset level sits below the level it integrated from. The output loses the
+difference. The drop that the photocurrent puts on VRST's source while
+RST_N is low, 28 mV for the column at 100 nA, is the same at both reads and
+cancels.
+
+The figures come from copies of the frame bench at tt on commit 47c640c,
+run by hand and not kept as benches (extracted quad, schematic column), in
+which the array include draws 284 times the photocurrent from the lumped
+drains of the column's other pixels. With the column at 100 nA, pixel 1's
+node ended the pixel reset at 2.636 V against 2.670 V when it started
+integrating, and the judged frame read 0.934 to 0.963 V scaled to 100 nA.
+With the column at 130 nA it read 0.919 to 0.956 V, against 0.95 to
+1.05 V and 0.984 to 0.986 V with the column dark. With VRST from an ideal
+source the column at 100 nA read 0.984 to 0.987 V. The stand-in leaks its
+lumped nodes back towards VRST through 100 kOhm, so a lit column is likely
+to read lower still. The model starts each node at VRST and has no term for
+this, so its agreement in section 6.3 holds for a dark column.
 
 13 Open items
 =============
@@ -922,3 +1020,8 @@ where analysis and three attempts show it out of reach.
      - 0.283 of the samples' pixels (34 of 120, CI run of commit 769f9a9),
        0.209 of a sub-array (model, record of commit 170e4a1)
      - Bias spread before trim; see section 7.
+
+Two cases outside the benches' conditions fail as well, and stand in
+signoff/pending with no attempt at a fix yet: a run of frames at the
+sequencer's shortest sleep (sections 3.2 and 5.1) and a lit column
+(section 12).

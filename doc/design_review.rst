@@ -415,6 +415,12 @@ drift of the floating pass gate that DR33 records.
      - Extracted bus on every bench; COL off VRST; second stage doubled,
        wider reset switch, six reset clocks.
      - frame, lin, csa, model rows.
+   * - DR36
+     - The datasheet counted the linear range from 10 nA; runs of shortest
+       sleeps lose dim pixels, and a lit column fails frame_typical.
+     - high
+     - Both narrowed and written as failing.
+     - datasheet sections 2, 3.2, 5.1, 12; pending list.
 
 5 Cases of a second reading of the plan
 ========================================

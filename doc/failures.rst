@@ -456,6 +456,42 @@ and the frame bench at tt 0.984 to 0.986 V. The settle bench's tail through VBN
 (1.16) grows with the sink's width, 124 to 281 ns against 107 to 159 ns on
 1.2 pF.
 
+1.34 Park level over a run of the shortest sleeps
+--------------------------------------------------
+
+In a run of frames 19.1 us apart, the sequencer's shortest sleep, VPARK
+sat lower at every wake: at tt 2.33 V at the first, 1.62 V at the twelfth
+and 1.23 V at the twentieth, at fast_hot 2.47 V down to 1.15 V. The pass
+device returns the charge that each frame takes off the parked line at 8 to
+9 nA, which the pd bench's 33 ms sleeps allow and a 19.1 us period does
+not. Once the parked gates lie under their settled levels, a loop lifts its
+gate with a drive no larger than the photocurrent through the shunt, so
+dim pixels go first. A 10 nA pixel at slow_cold read 86.0, 29.6, 11.2 and
+0.2 mV in the first four frames. At 100 nA the wake-up passed 3 us at the
+tenth frame at fast_hot, the thirteenth at tt and the sixteenth at
+slow_cold, and the twentieth frame at tt read 0.875 V. The runs are copies
+of the frame bench on commit 47c640c on the drawn quad's extraction, run by
+hand. No bench ran more than one shortest sleep: wake_short starts from an
+operating point and sleeps once, and the frame bench's judged frame
+follows 104 us of sleep. No fix is made yet, and the case stands in
+signoff/pending.
+
+1.35 Lit column on VRST
+-----------------------
+
+The pixel reset between the two reads recharges every integration node of
+the column at once through VRST's 1 kOhm source. On a lit column the nodes
+have fallen by up to 1 V, and VRST is still recovering when the pixel reset
+ends, so each reset level sits below the level its pixel integrated from.
+In copies of the frame bench at tt on commit 47c640c on the drawn quad's
+extraction, run by hand with 284 times the photocurrent drawn from the
+array include's lumped drains, pixel 1's node ended the pixel reset 34 mV
+under its start of integration, and the judged frame read 0.934 to 0.963 V
+with the column at 100 nA against 0.95 to 1.05 V. With an ideal VRST it
+read 0.984 to 0.987 V. The array include holds the other pixels' nodes at
+VRST, so no bench showed it. No fix is made yet, and the case stands in
+signoff/pending.
+
 2 Benches
 =========
 
