@@ -19,10 +19,12 @@ amplifier reads the four pixels in turn through a 72-quad column bus, and a
 PMOS source follower drives the 2 pF output bus. Between frames a switched
 mirror bias tree powers the quad and the column down, and the injection
 gates are parked on a held level so that the detectors settle within about
-1 us of the wake, and within 1.4 us after one shortest sleep. In a run of
-frames at the shortest sleep the held level falls every frame, and the
-wake-up passes 3 us within ten to sixteen frames (section 3.2). A
-SystemVerilog sequencer running from a 40 MHz clock drives the frame.
+1 us of the wake, and within 1.4 us after one shortest sleep. Runs of many
+frames at the shortest sleep exist only with a stand-in for the column's
+other pixels that overstates the fall of the held level (section 3.2).
+With the column's other pixels dark and cut off, dim pixels lose signal in
+such frames (section 5.1). A SystemVerilog sequencer running from a 40 MHz
+clock drives the frame.
 
 Every block is a hand-written ngspice subcircuit on the kit's devices. The
 quad and the column's reset-level decoupling are drawn and extracted, and
@@ -296,24 +298,37 @@ tail devices, whose gate charge then stays in place through sleep. Both
 pixel switches are open in sleep, so a parked gate cannot draw current from
 VRST. The column buffer's drain is held on VSS by a keeper in sleep.
 
-Between one sleep entry and the next the pass device, at 8 to 9 nA, must
-return the charge that the frame took off the parked line. The 33 ms sleeps
-of the pd bench leave it the time, but a run of frames at the sequencer's
-shortest sleep, 19.1 us apart, does not. There VPARK sits lower at every
-wake: at tt 2.33 V at the first, 1.62 V at the twelfth and 1.23 V at the
-twentieth. Once it lies below a pixel's settled gate, the loop must lift
-the gate with a drive no larger than the photocurrent through the shunt. A
-10 nA pixel reads zero or less from the fifth frame at slow_cold and the
-eighth at tt. At 100 nA the detector is more than 3 us from 1 mV of its
-bias from the tenth frame at fast_hot, the thirteenth at tt and the
-sixteenth at slow_cold. From the fifteenth frame at tt it has not settled
-when integration starts, and the frame reads 0.932 V there and 0.875 V in
-the twentieth, against 0.95 to 1.05 V. The runs are copies of the frame
-bench on commit 47c640c with the start times and photocurrents changed,
-run by hand and not kept as benches (extracted quad, schematic column,
-column dark). The wake rows of section 4 follow a single shortest sleep,
-and no bench runs more of them; the case stands in signoff/pending. No run
-of the project holds a run of frames at sleeps between 10.1 us and 33 ms.
+Runs of frames at the sequencer's shortest sleep, 19.1 us apart, exist
+only with the array include's stand-in for the column's other 284 pixels.
+While the channel is awake the stand-in drives all of their gates from an
+ideal 0.5 V source through 4 kOhm, as if every one were dark, cut off and
+already at its amplifier's floor, and parks them from there at each sleep
+entry. The drawn quad's own gates, cut off in the same kind of run (its
+detector common 3 mV above VREF, no photocurrent), end the 8.6 us awake
+part of the second frame at 1.41 to 1.44 V at tt, so each sleep entry of
+the stand-in takes more charge off VPARK than the column's own quads
+would. In sleep the pass device lifts the line with microamps, 0.58 to
+6.7 uA over the last 2 us of each sleep at tt; while awake it carries 5 to
+12 nA. In the stand-in's runs VPARK sits lower at every wake, at tt 2.42 V
+before the first frame, 1.72 V before the twelfth and 1.28 V before the
+twentieth, the 100 nA wake-up passes 3 us from the tenth frame at
+fast_hot, the thirteenth at tt and the sixteenth at slow_cold, and the tt
+frame reads 0.932 V at the fifteenth and 0.875 V at the twentieth. These
+figures are the stand-in's and overstate the fall of the park level: they
+do not show that the wake-up row or frame_typical fails in such a run, and
+no run of the project holds one with the column's own quads on VPARK.
+
+The runs are copies of the frame bench with the start times and
+photocurrents changed, run by hand and not kept as benches (extracted quad,
+schematic column, column dark on VRST): at tt on commit 4bbba26, with a
+zero-volt source in series with the pass device to read its current, one
+run at 100 nA on all four pixels and one with the quad cut off; at
+fast_hot and slow_cold on commit 47c640c, whose circuit is the same. The
+tt run on 4bbba26 repeats the earlier tt figures for the wake-up and the
+frame. What the stand-in's runs show for dim pixels is in section 5.1. The
+wake rows of section 4 follow a single shortest sleep, and no bench runs
+more of them. No run of the project holds a run of frames at sleeps
+between 10.1 us and 33 ms.
 
 4 Electrical characteristics
 ============================
@@ -399,17 +414,23 @@ gate below its settled level leaves part of the photocurrent in the shunt
 until the loop has lifted it, and the loop's drive is the bias error, at
 most the photocurrent through the shunt: 1 mV at 10 nA. Dim pixels settle
 last, and what they lose depends on the park level at wake, which moves
-with the sleeps before the frame (section 3.2). After the sequencer's
-shortest sleep the bend reaches well past 10 nA in high gain at slow_cold,
-and an endpoint line from 10 nA over 1.2 V misses the INL limit of 2.4 mV.
+with the sleeps before the frame and with the gates of the column's other
+pixels (section 3.2). In frames at the sequencer's shortest sleep with the
+column's other pixels dark and cut off, dim pixels lose signal, and no
+1.2 V span in high gain at slow_cold meets the INL limit of 2.4 mV. The
+case stands in signoff/pending.
 
-The table gives pixel 1's output in four frames at slow_cold in high gain,
-with one photocurrent on all four pixels, the column dark and 10.1 us of
-sleep before each frame after the first. The first frame follows the 10 us
-wake after reset, the others the 3 us wake. The runs are copies of the
-frame bench on commit 47c640c with only the start times and photocurrents
-changed, run by hand and not kept as benches (extracted quad, schematic
-column).
+The project's runs of that case take the column's other pixels from the
+array include's stand-in, which holds all 284 of their gates at 0.5 V
+through each wake and so overstates the fall of the park level and the
+loss. The table and the INL figures below are the stand-in's. The table
+gives pixel 1's output in four frames at slow_cold in high gain, with one
+photocurrent on all four pixels and 10.1 us of sleep before each frame
+after the first. The first frame follows the 10 us wake after reset, the
+others the 3 us wake. The runs are copies of the frame bench on commit
+47c640c with only the start times and photocurrents changed, run by hand
+and not kept as benches (extracted quad, schematic column, the stand-in for
+the column's other pixels).
 
 .. list-table::
    :header-rows: 1
@@ -440,15 +461,14 @@ column).
      - 898.1
      - 898.1
 
-Frame 2 of such runs at nine photocurrents from 10 to 160 nA gives an
-endpoint INL over 1.2 V of 38 to 40 mV from 10 nA and 5.4 to 6.9 mV from
-25 nA over the four pixels, and from 50 nA the output spans only 0.99 V up
-to 160 nA, the top of that sweep. In use the linear range can only be
-counted from above the bend, which after the shortest sleeps at slow_cold
-lies past 25 nA, and these runs hold no 1.2 V span in high gain that meets
-2.4 mV (signoff/pending). At tt the four frames give 97.5, 103.7, 101.7 and
-96.3 mV at 10 nA, against a tenth of the 100 nA output, 98.6 mV, so the
-error also changes sign from frame to frame. No run of the project
+Frame 2 of the same stand-in runs at nine photocurrents from 10 to 160 nA
+gives an endpoint INL over 1.2 V of 38 to 40 mV from 10 nA and 5.4 to
+6.9 mV from 25 nA over the four pixels, and from 50 nA the output spans
+only 0.99 V up to 160 nA, the top of that sweep. They hold no 1.2 V span in
+high gain that meets 2.4 mV. At tt their four frames give 97.5, 103.7,
+101.7 and 96.3 mV at 10 nA, against a tenth of the 100 nA output, 98.6 mV,
+so the error also changes sign from frame to frame. No run of the project
+holds this case with the column's own quads in place of the stand-in, or
 measures the transfer after longer sleeps.
 
 .. image:: plots/transfer.png
@@ -1022,6 +1042,9 @@ where analysis and three attempts show it out of reach.
      - Bias spread before trim; see section 7.
 
 Two cases outside the benches' conditions fail as well, and stand in
-signoff/pending with no attempt at a fix yet: a run of frames at the
-sequencer's shortest sleep (sections 3.2 and 5.1) and a lit column
-(section 12).
+signoff/pending with no attempt at a fix yet. In frames at the sequencer's
+shortest sleep with the column's other pixels dark and cut off, dim pixels
+lose signal and no 1.2 V span in high gain at slow_cold meets the INL limit
+(section 5.1, from runs with the array include's stand-in for those
+pixels, which overstates the loss). With the column lit, frame_typical
+fails (section 12).

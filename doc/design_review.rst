@@ -421,6 +421,12 @@ drift of the floating pass gate that DR33 records.
      - high
      - Both narrowed and written as failing.
      - datasheet sections 2, 3.2, 5.1, 12; pending list.
+   * - DR37
+     - Shortest-sleep wake-up and frame failures were the array stand-in's,
+       which holds every other gate at 0.5 V.
+     - medium
+     - Withdrawn; only dim pixels with a cut-off column stay failing.
+     - datasheet sections 1, 3.2, 5.1, 13; pending list.
 
 5 Cases of a second reading of the plan
 ========================================

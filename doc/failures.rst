@@ -459,22 +459,30 @@ and the frame bench at tt 0.984 to 0.986 V. The settle bench's tail through VBN
 1.34 Park level over a run of the shortest sleeps
 --------------------------------------------------
 
-In a run of frames 19.1 us apart, the sequencer's shortest sleep, VPARK
-sat lower at every wake: at tt 2.33 V at the first, 1.62 V at the twelfth
-and 1.23 V at the twentieth, at fast_hot 2.47 V down to 1.15 V. The pass
-device returns the charge that each frame takes off the parked line at 8 to
-9 nA, which the pd bench's 33 ms sleeps allow and a 19.1 us period does
-not. Once the parked gates lie under their settled levels, a loop lifts its
-gate with a drive no larger than the photocurrent through the shunt, so
-dim pixels go first. A 10 nA pixel at slow_cold read 86.0, 29.6, 11.2 and
-0.2 mV in the first four frames. At 100 nA the wake-up passed 3 us at the
-tenth frame at fast_hot, the thirteenth at tt and the sixteenth at
-slow_cold, and the twentieth frame at tt read 0.875 V. The runs are copies
-of the frame bench on commit 47c640c on the drawn quad's extraction, run by
-hand. No bench ran more than one shortest sleep: wake_short starts from an
-operating point and sleeps once, and the frame bench's judged frame
-follows 104 us of sleep. No fix is made yet, and the case stands in
-signoff/pending.
+In frames at the sequencer's shortest sleep, 19.1 us apart, with the
+column's other pixels dark and cut off, dim pixels lose signal: parked
+gates that wake under their settled levels leave the photocurrent in the
+shunt until the loop lifts them, with a drive no larger than the
+photocurrent through the shunt. The runs that showed it are copies of the
+frame bench on commit 47c640c, run by hand on the drawn quad's extraction,
+with the array include's stand-in for the column's other pixels. There a
+10 nA pixel at slow_cold read 86.0, 29.6, 11.2 and 0.2 mV in the first four
+frames, and no 1.2 V span in high gain met the 2.4 mV INL.
+
+The same runs were first read as a failure of the wake-up row and
+frame_typical: VPARK fell at every wake, to 1.28 V before the twentieth at tt,
+and the 100 nA wake-up passed 3 us within ten to sixteen frames. That
+reading was wrong. The stand-in drives all 284 of the column's other gates
+from an ideal 0.5 V source while the channel is awake, where the drawn
+quad's own cut-off gates end the second frame's awake part at 1.41 to
+1.44 V at tt (a hand-run copy on commit 4bbba26), so each sleep entry took
+more charge off VPARK than the column's own quads would, and the fall is
+the stand-in's. The cause was also misread as the pass device's 8 to 9 nA,
+which is its current while awake; in sleep it lifts the line with
+microamps, 0.58 to 6.7 uA over the last 2 us of each sleep in the same tt
+run. No run yet holds the case with the column's own quads on VPARK, no
+bench runs more than one shortest sleep, and no fix is made; the linearity
+case stands in signoff/pending.
 
 1.35 Lit column on VRST
 -----------------------

@@ -63,7 +63,7 @@ The table gives every row of the specification and every project row with its li
 
 The rows left open are in signoff/pending, each with its best figure and the attempts, recorded in the design failures record (doc/failures.rst), that show it out of reach: the device-stress row (15 to 20 mV past VDD for nanoseconds, when the column amplifier's output steps couple into GN held at VDD through its 1 kOhm row driver, in benches that leave out the coupling between the column's control lines, with which the excursion is far larger), and the stretch rows for noise (the amplifier's noise across the 100 kOhm detector), settling and the pixels cut off before trim. The model, with its parameters and the 30 mismatch samples from the extracted quad at tt, predicts that 21 % of a 192 by 144 sub-array's pixels are cut off at 10 nA before trim, and that a detector common returned 1 mV below VREF cuts that to 5 % for a 0.1 V pedestal (sub-array record, doc/subarray.rst, from `make subarray` on commit 170e4a1).
 
-Two cases outside the benches' conditions fail and stand in signoff/pending too, with no fix yet (hand-run copies of the frame bench on commit 47c640c, extracted quad and schematic column). In a run of frames at the sequencer's shortest sleep the park level falls every frame: a 10 nA pixel reads nothing after a few frames, the 100 nA wake-up passes 3 us within ten to sixteen frames, and the tt frame reads 0.875 V by the twentieth (datasheet sections 3.2 and 5.1). With the column's other pixels lit, the pixel reset's recharge of their nodes through VRST's source leaves the reset-level reads low, and the tt frame reads 0.934 to 0.963 V against 0.95 to 1.05 V (datasheet section 12). The benches' column is dark on VRST, and their wake rows follow a single shortest sleep.
+Two cases outside the benches' conditions fail and stand in signoff/pending too, with no fix yet (hand-run copies of the frame bench on commit 47c640c, extracted quad and schematic column). In frames at the sequencer's shortest sleep with the column's other pixels dark and cut off, dim pixels lose signal and no 1.2 V span in high gain at slow_cold meets the 2.4 mV INL limit (datasheet section 5.1). These runs take the column's other pixels from the array include's stand-in, which holds all of their gates at 0.5 V through each wake and so overstates the fall of the park level; their falling wake-up and frame figures over twenty such frames are the stand-in's and do not show that the wake-up row or frame_typical fails (datasheet section 3.2). With the column's other pixels lit, the pixel reset's recharge of their nodes through VRST's source leaves the reset-level reads low, and the tt frame reads 0.934 to 0.963 V against 0.95 to 1.05 V (datasheet section 12). The benches' column is dark on VRST, and their wake rows follow a single shortest sleep.
 
 The judged frame of that run at tt is below. It follows 104 us of sleep and a 3 us wake, and the four pixels (100, 90, 80 and 70 nA) read 0.984 to 0.986 V scaled to 100 nA.
 
