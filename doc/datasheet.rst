@@ -302,7 +302,7 @@ Runs of frames at the sequencer's shortest sleep, 19.1 us apart, exist
 only with the array include's stand-in for the column's other 284 pixels.
 While the channel is awake the stand-in drives all of their gates from an
 ideal 0.5 V source through 4 kOhm, as if every one were dark, cut off and
-already at its amplifier's floor, and parks them from there at each sleep
+already at the bottom of its swing, and parks them from there at each sleep
 entry. The drawn quad's own gates, cut off in the same kind of run (its
 detector common 3 mV above VREF, no photocurrent), end the 8.6 us awake
 part of the second frame at 1.41 to 1.44 V at tt, so each sleep entry of
@@ -421,9 +421,9 @@ column's other pixels dark and cut off, dim pixels lose signal, and no
 case stands in signoff/pending.
 
 The project's runs of that case take the column's other pixels from the
-array include's stand-in, which holds all 284 of their gates at 0.5 V
-through each wake and so overstates the fall of the park level and the
-loss. The table and the INL figures below are the stand-in's. The table
+array include's stand-in, which overstates the fall of the park level
+(section 3.2) and so the loss. The table and the INL figures below are the
+stand-in's. The table
 gives pixel 1's output in four frames at slow_cold in high gain, with one
 photocurrent on all four pixels and 10.1 us of sleep before each frame
 after the first. The first frame follows the 10 us wake after reset, the

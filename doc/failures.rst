@@ -470,8 +470,8 @@ with the array include's stand-in for the column's other pixels. There a
 frames, and no 1.2 V span in high gain met the 2.4 mV INL.
 
 The same runs were first read as a failure of the wake-up row and
-frame_typical: VPARK fell at every wake, to 1.28 V before the twentieth at tt,
-and the 100 nA wake-up passed 3 us within ten to sixteen frames. That
+frame_typical: VPARK fell at every wake, and the 100 nA wake-up passed
+3 us within ten to sixteen frames. That
 reading was wrong. The stand-in drives all 284 of the column's other gates
 from an ideal 0.5 V source while the channel is awake, where the drawn
 quad's own cut-off gates end the second frame's awake part at 1.41 to
